@@ -1,0 +1,101 @@
+"""Testers that the trim procedure drives: set a code, read ITEST in amperes."""
+import os
+import pathlib
+import re
+import subprocess
+
+OUTPUTS = {"itest": 10e-6, "iota1": 10e-6, "iota2": 10e-6 / 3, "icmp": 10e-6}
+
+DECK = """* bias reading, code {code:04b}
+.include "{header}"
+.include "{netlist}"
+
+* supply and trim pins
+VSUP vsup 0 pwl(0 0 1u {vdd})
+RSUP vsup vdd 1
+{trim_sources}
+XBIAS t0 t1 t2 t3 itest iota1 iota2 icmp vcmi vdd 0 bias
+
+* tester channel on ITEST, held at {vtest} V
+VITEST itest 0 {vtest}
+
+* the blocks' bias inputs
+VAOTA1 iota1 d1 0
+XDOTA1 d1 d1 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+VAOTA2 iota2 d2 0
+XDOTA2 d2 d2 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+VACMP icmp d3 0
+XDCMP d3 d3 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+
+.control
+set num_threads=1
+save i(vitest) i(vaota1) i(vaota2) i(vacmp)
+option temp={temp}
+tran 20n {stop}u
+meas tran itest avg i(vitest) from={start}u to={stop}u
+meas tran iota1 avg i(vaota1) from={start}u to={stop}u
+meas tran iota2 avg i(vaota2) from={start}u to={stop}u
+meas tran icmp avg i(vacmp) from={start}u to={stop}u
+.endc
+.end
+"""
+
+
+class Tester:
+    """A production tester: one channel sets the trim pins, one reads ITEST."""
+
+    def set_code(self, code):
+        raise NotImplementedError
+
+    def read_itest(self):
+        raise NotImplementedError
+
+
+class NgspiceTester(Tester):
+    """The bias block in ngspice, with the kit's models in `header` and the cells in `netlist`.
+
+    The ITEST channel holds the pin at `vtest` and reads the current that flows into it. The other
+    outputs run into diode-connected nMOS devices like the blocks' bias inputs and are read too.
+    """
+
+    def __init__(self, header, netlist, folder, vdd=3.3, temp=27.0, vtest=1.0, load_w=4.0, load_l=2.0):
+        self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd, self.temp, self.vtest = vdd, temp, vtest
+        self.load_w, self.load_l = load_w, load_l
+        self.code = None
+        self.runs = 0
+
+    def set_code(self, code):
+        if code not in range(16):
+            raise ValueError(f"trim code {code} is outside 0 to 15")
+        self.code = code
+
+    def read_itest(self):
+        return self.read_all()["itest"]
+
+    def read_all(self):
+        """Every bias output in amperes, at the present code, supply and temperature."""
+        if self.code is None:
+            raise RuntimeError("no trim code set")
+        self.runs += 1
+        trim_sources = "\n".join(
+            f"VT{bit} ts{bit} 0 {self.vdd if self.code >> bit & 1 else 0}\nRT{bit} ts{bit} t{bit} 1k" for bit in range(4))
+        deck = self.folder / f"reading{self.runs}.sp"
+        deck.write_text(DECK.format(code=self.code, header=self.header, netlist=self.netlist, temp=self.temp,
+                                    vdd=self.vdd, vtest=self.vtest, trim_sources=trim_sources, start=25, stop=30,
+                                    load_w=self.load_w, load_l=self.load_l))
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+                              timeout=600, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
+        log = done.stdout + done.stderr
+        (self.folder / f"reading{self.runs}.log").write_text(log)
+        if done.returncode or re.search(r"(?m)^Error", log):
+            raise RuntimeError(f"ngspice failed on {deck}; see its log")
+        values = {}
+        for name in OUTPUTS:
+            match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
+            if not match:
+                raise RuntimeError(f"no reading of {name} in {deck}")
+            values[name] = float(match[1])
+        return values
