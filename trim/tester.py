@@ -66,6 +66,9 @@ class NgspiceTester(Tester):
         self.load_w, self.load_l = load_w, load_l
         self.code = None
         self.runs = 0
+        if "SPICE_USERINIT_DIR" not in os.environ:
+            osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+            (self.folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in sorted(osdi.glob("*.osdi"))))
 
     def set_code(self, code):
         if code not in range(16):

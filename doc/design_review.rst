@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each fault that could be shown
+with a concrete case is kept here with its fix and the bench or run that covers it. A second reading of the plan
+added the cases D1 to D5. Nothing in this table eases a limit of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - OTA1 slew sized for the whole tail into one output. A folded cascode gives each output at most half the
+       tail, and the largest phase-2 step travels 0.88 V a side after a 0.38 V kick the wrong way, so a 160 uA
+       tail missed 9 ns at ss_cold.
+     - serious
+     - Tail about 300 uA at 27 C, sized at ss_cold with wcs capacitors and the trimmed current 5 % low; each
+       folding branch carries more than the whole tail.
+     - settling bench at every corner with x = +FS against y = -1, printing the tail and branch currents
+   * - R2
+     - Feedback factor without the input pair's Cgs (beta 0.56 instead of 0.50).
+     - serious
+     - beta budgeted with Cgs, overlap, switch junctions and plate parasitics; pair L = 0.5 um.
+     - ota bench prints beta, load, crossover and folding pole
+   * - R3
+     - Cs2 took the reference in phase 2 and kicked OTA1 by up to 1.28 V a side when it reconnected.
+     - serious
+     - Integrator 2 has its own DAC capacitor Cd2, so Cs2 rests at VCM in phase 2.
+     - settling bench phase-1 case with v1 at +0.75 V a side
+   * - R4
+     - OTA2 holding in phase 1 has beta 0.78 and little load, so its margin was about 42 degrees while a
+       phase-2 bench would report 60.
+     - serious
+     - OTA2 at a third of OTA1's current; margins are the worst of four states.
+     - ota bench in all four switch states at every corner
+   * - R5
+     - The phase-margin floor was derived at the slow corner, but the crossover is highest at ff_cold.
+     - serious
+     - Folding pole stated at ff_cold with the chosen gm.
+     - ota_pm at every corner, crossover and folding pole printed
+   * - R6
+     - Trim range nearly spent at the mixed pairings (0.79 at ff with wcs rppd, 1.28 at ss with bcs rppd).
+     - serious
+     - Master 2 % above target at code 1000, master pair near 100 um^2 a device.
+     - make trim-spread, 20 mismatch samples at both pairings; bias_trim_mismatch row
+   * - R7
+     - One bad tester reading (NaN at the MSB step, a flipped sign) logged a wrong code.
+     - serious
+     - Readings outside 6 to 16 uA or not finite are retried once, then the run stops with no log record.
+     - tests/test_trim.py
+   * - R8
+     - Benches ran the bias at its untrimmed code, so every block row inherited up to 14 % of current error.
+     - serious
+     - Every bench that holds the bias block trims it first at 27 C and 3.3 V and prints the code.
+     - trim, modulator and the block benches run through benches/trimmed.py
+   * - R9
+     - The integration window ignored the DAC logic's delay.
+     - minor
+     - y is gated by phase 2 ahead of the late-phase delay; the window is measured from DAC switch on to
+       virtual-ground switch off.
+     - clocks bench (9.21 ns at ss_cold)
+   * - R10
+     - Power sum left out the folded cascode's 2 I_B.
+     - minor
+     - Budget recomputed, about 5 mW at typical.
+     - power row
+   * - R11
+     - Sampled OTA noise was above the claim.
+     - minor
+     - Budget from (16/3) kT nf / (beta C_L).
+     - sndr bench, not built yet (pending)
+   * - R12
+     - The best SQNR needs b2/(a1 a2) free, which only a separate DAC capacitor gives.
+     - minor
+     - Cd2 makes the ratio free; the 56 dB row is expected to stay about 4 dB out of reach.
+     - sndr bench, not built yet (pending)
+   * - R13
+     - v2 reaches 0.99 V a side at -1.5 dBFS, leaving 0.51 V for the cascodes at 3.0 V.
+     - minor
+     - The model clips v2 at OTA2's measured range.
+     - model, not built yet (pending)
+   * - R14
+     - Fault reruns were missing from the CI budget.
+     - minor
+     - Faults aim at short block benches.
+     - the faults of signoff/ocadelta.toml
+   * - D1
+     - The trim bench trimmed again at each supply, hiding the supply error of a part trimmed once.
+     - serious
+     - Each corner and sample is trimmed once at 27 C and 3.3 V and measured at 3.0, 3.3 and 3.6 V with
+       that code.
+     - trim bench; make trim-spread
+   * - D2
+     - The trim rows judged only ITEST, the current the procedure adjusts, so a test-mirror error moved into
+       the amplifiers unseen.
+     - serious
+     - trim.error_pct is the worst of ITEST, IOTA1, IOTA2 and ICMP, each against its own target, in the
+       mismatch run too.
+     - trim bench
+   * - D3
+     - The procedure logged a code for a part it could not bring within 5 %.
+     - serious
+     - A fresh reading at the final code must be within 5 %, or the run stops with no log record.
+     - tests/test_trim.py (parts at 0.70, 0.757 and 1.45 of target)
+   * - D4
+     - A bias that never starts could pass the start-up row, since a dead circuit is already "settled".
+     - serious
+     - Final is the live operating current from a separate run at the same corner, supply and code, and the
+       run prints 1000 us when the end of the record is not within 1 % of it.
+     - startup bench
+   * - D5
+     - A sinc3 decimator by 24 has its output Nyquist frequency at the band edge and aliases 1.1 MHz onto
+       0.9 MHz only 5 dB down.
+     - serious
+     - The decimator is not built yet. Its description requires a decimation by 6 to 8 MS/s with the last
+       factor of 4 left to a sharper filter with droop correction, and passband and alias checks in its bench.
+     - logic bench, not built yet (pending)

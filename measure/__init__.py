@@ -1,0 +1,1 @@
+"""Measurements on ocadelta's simulated waveforms."""
