@@ -4,7 +4,7 @@ comparator resolve time, 1 mV with an opposite previous decision
 .param tper = 20.833n
 .param thalf = 10.4167n
 .param tedge = 0.15n
-.param tstart = 1u
+.param tstart = 0.5u
 
 * supplies, the DUT alone through its ammeter
 vsup vdd 0 pwl(0 0 100n {vdd})
@@ -50,7 +50,7 @@ cdpb dpb 0 100f
 cdn dn 0 100f
 cdnb dnb 0 100f
 
-.tran 5p {tstart + 3 * tper + 6n}
+.tran 10p {tstart + 3 * tper + 6n}
 
 * decision 2 (+1 mV, Y rises) and decision 3 (-1 mV, YB rises)
 .meas tran t_up trig v(latch) val={vdd / 2} rise=3 targ v(y) val={vdd / 2} rise=1 td={tstart + 2 * tper - 1n}

@@ -15,14 +15,18 @@ from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester  # noqa: E402
 
 PERIOD = 1 / 48e6
-CLOCK_START = 0.3e-6
-COUNT_START = 1.2e-6
+CLOCK_START = 0.1e-6
+COUNT_START = 0.5e-6
 REFERENCES = {"vrefp": 2.0, "vrefn": 1.0, "vcm": 1.5}
 
 DECK = """* ocadelta whole modulator, vin {vin} of full scale, trim code {code:04b}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/circuits/ocadelta.spice"
+
+* At reltol 1e-4 and 50 ps steps one run took 58 minutes at tt and its density at +0.3 of full scale
+* was within 0.0002 of the run with these settings, which takes about 12 minutes.
+.option reltol=1e-3 klu
 
 * supply, references and input through their source impedances
 VVDD vdds 0 pwl(0 0 0.1u {vdd})
@@ -55,7 +59,7 @@ CDOUT dout 0 100f
 .control
 set num_threads=1
 save v(clk) v(dout) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 0.05n {stop}
+tran 0.5n {stop}
 wrdata {folder}/stream.txt v(clk) v(dout)
 wrdata {folder}/supply.txt i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
 .endc
