@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 
-.PHONY: setup test pytest signoff modulator tables trim-spread clean
+.PHONY: setup test pytest signoff modulator tables trim-spread plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -27,6 +27,10 @@ tables:
 # trim at the mixed MOS and resistor pairings with mismatch, recorded in doc/trim_spread.csv
 trim-spread: setup
 	$(PYTHON) tools/trim_spread.py --samples 20 --out doc/trim_spread.csv
+
+# datasheet plots in doc/plots/
+plots: setup
+	$(PYTHON) tools/plots.py --out doc/plots
 
 clean:
 	rm -rf build spec

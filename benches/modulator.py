@@ -58,13 +58,35 @@ CDOUT dout 0 100f
 
 .control
 set num_threads=1
-save v(clk) v(dout) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+save {saves}
 tran 0.5n {stop}
-wrdata {folder}/stream.txt v(clk) v(dout)
-wrdata {folder}/supply.txt i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+{writes}
 .endc
 .end
 """
+SAVES = {"stream.txt": "v(clk) v(dout)", "supply.txt": "i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)"}
+
+
+def write_deck(folder, header, netlist, vdd, vin, code, stop, saves=SAVES):
+    """The whole-modulator deck in `folder`; `saves` maps each wrdata file to its vectors."""
+    trim_sources = "\n".join(f"VT{bit} ts{bit} 0 {vdd if code >> bit & 1 else 0}\nRT{bit} ts{bit} t{bit} 1k" for bit in range(4))
+    deck = folder / "modulator.sp"
+    deck.write_text(DECK.format(vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd,
+                                vinp=1.5 + vin / 2, vinn=1.5 - vin / 2, clock_start=CLOCK_START, high=PERIOD / 2 - 0.2e-9,
+                                period=PERIOD, trim_sources=trim_sources, stop=stop,
+                                saves=" ".join(saves.values()),
+                                writes="\n".join(f"wrdata {folder}/{name} {vectors}" for name, vectors in saves.items())))
+    return deck
+
+
+def simulate(deck):
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (deck.parent / "modulator.log").write_text(log)
+    if done.returncode or re.search(r"(?m)^Error", log):
+        sys.exit(f"ngspice failed; see {deck.parent / 'modulator.log'}")
+    if "Transient op finished" in log:
+        print("note: the operating point converged only by the transient fallback", file=sys.stderr)
 
 
 def main():
@@ -81,18 +103,7 @@ def main():
     print(f"code = {code}")
 
     stop = COUNT_START + (WARMUP + CYCLES + 1) * PERIOD
-    trim_sources = "\n".join(f"VT{bit} ts{bit} 0 {vdd if code >> bit & 1 else 0}\nRT{bit} ts{bit} t{bit} 1k" for bit in range(4))
-    deck = folder / "modulator.sp"
-    deck.write_text(DECK.format(vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd,
-                                vinp=1.5 + vin / 2, vinn=1.5 - vin / 2, clock_start=CLOCK_START, high=PERIOD / 2 - 0.2e-9,
-                                period=PERIOD, trim_sources=trim_sources, stop=stop, folder=folder))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "modulator.log").write_text(log)
-    if done.returncode or re.search(r"(?m)^Error", log):
-        sys.exit(f"ngspice failed; see {folder / 'modulator.log'}")
-    if "Transient op finished" in log:
-        print("note: the operating point converged only by the transient fallback", file=sys.stderr)
+    simulate(write_deck(folder, header, netlist, vdd, vin, code, stop))
 
     # bitstream
     time, (clock, dout) = read_wrdata(folder / "stream.txt", 2)

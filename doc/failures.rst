@@ -26,6 +26,67 @@ Temperature of a trim reading ignored
    not override the ``.temp`` card of the corner's header. The tester now sets ``option temp`` in the control
    block before the transient, and ngspice reports the analysis temperature it used.
 
+Integrators and OTA
+-------------------
+
+DC gain short of 55 dB
+   The first OTA gave 58.5 dB at tt, too close to the limit for the corners and extraction. The sinks
+   (L = 1 um) and the nMOS cascodes (L = 0.5 um) set the output resistance. Sinks of 60u/1.5u and cascodes of
+   60u/0.7u gave 61.5 dB for the worst state (ota bench, tt).
+
+CMREF sharing the IBIAS net
+   Two ports of a subcircuit can't be joined without a device, and the CMFB's switch charge would have landed on
+   the bias input. CMREF now comes from a replica diode fed from the pMOS bias, at 10 uA more per OTA1.
+
+Fold-pole measure found nothing
+   The fold node never fell 3 dB because the pair's Cgd feeds the input straight through. The fold pole is taken
+   where the short-circuit transconductance has lost 45 degrees.
+
+Settling window past the phase edge
+   A first settling figure of 10.09 ns at tt came from a window that ran past the falling edge of phase 2 and
+   caught the switch's turn-off charge. The window now ends before the edge.
+
+Settling measure voided at ss_hot
+   When phase 2 never entered the 1 mV band, the measure found nothing and voided the run. The bench now prints
+   the whole window as the settling time, with the residual, when the phase ends outside the band.
+
+Summing nodes and CMC without a DC path
+   The switched-capacitor network leaves the virtual grounds and CMC floating at DC. The transient benches start
+   from ``.ic`` values, and the AC bench holds them with 1e12 H inductors that are open at AC.
+
+Comparator
+----------
+
+Every decision the same
+   A NAND SR latch fed straight from the StrongARM outputs loaded them unequally in its two states, which gave
+   the latch a memory. Equal inverters now buffer both outputs into a NOR SR latch.
+
+Kickback overstress
+   At ff_cold the preamplifier outputs reached 5.04 V on a 3.6 V supply when LATCH fell, lifted by the
+   StrongARM input channels. The input devices went from 4u to 2u and 50 fF of MIM was added on each
+   preamplifier output, which keeps the peak at 3.58 V.
+
+Offset of about 9 mV sigma
+   The first sizes gave about 9 mV sigma at tt. A 16u/1u preamplifier pair, 3u/0.9u cross-coupled nMOS devices
+   and 1 um wide load resistors (the kit's width mismatch is 2 % on a 0.5 um resistor) brought it to 7 mV
+   sigma, about 22 mV at 3 sigma. The MOS devices of the StrongARM still dominate, and the row is reported.
+
+Offset bisection bounds lost
+   The search bounds were made in the transient plot and removed by ``destroy all``, so the bisection gave
+   nonsense. The bounds now live in the const plot.
+
+Master bias
+-----------
+
+Trim steps uneven
+   Trim bits drawn as single devices of different widths lost current in the narrow ones, so the step from
+   code 7 to 8 was 4.2 % instead of 3.4 %. Every unit is now drawn from the same 1.333 um finger, the fixed
+   part too, which brings the range to 1.664 (ideal 1.667).
+
+Start-up parameter overridden
+   The start-up deck's own ``.param tramp`` came after the corner's value and overrode it. The deck no longer
+   sets it.
+
 gm/ID tables
 ------------
 

@@ -15,25 +15,18 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import TrimError, trim  # noqa: E402
 from trim.tester import OUTPUTS, NgspiceTester  # noqa: E402
+from tools.kit import cells, header  # noqa: E402
 
 PAIRINGS = {"ff_wcs": ("ff", "wcs"), "ss_bcs": ("ss", "bcs")}
 SUPPLIES = (3.0, 3.3, 3.6)
-
-
-def header(process, res, seed):
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    sections = {"MOSlv": f"mos_{process}_mismatch", "MOShv": f"mos_{process}_mismatch", "RES": f"res_{res}_mismatch",
-                "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": f"dio_{process}"}
-    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
-    return "\n".join(lines + [f".option seed={seed} method=gear reltol=1e-4", ".temp 27", ".param vdd=3.3"]) + "\n"
 
 
 def one(pairing, seed, folder):
     process, res = PAIRINGS[pairing]
     folder = pathlib.Path(folder) / f"{pairing}_{seed}"
     folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(header(process, res, seed))
-    (folder / "cells.spice").write_text("".join((ROOT / "circuits" / f"{name}.spice").read_text() for name in ("tgate", "bias")))
+    (folder / "header.spice").write_text(header(process, res, seed=seed))
+    (folder / "cells.spice").write_text(cells("tgate", "bias"))
     tester = NgspiceTester(folder / "header.spice", folder / "cells.spice", folder / "trim")
     row = {"pairing": pairing, "seed": seed}
     try:

@@ -41,6 +41,13 @@ meas tran icmp avg i(vacmp) from={start}u to={stop}u
 """
 
 
+def write_spiceinit(folder):
+    """The kit's compiled models for ngspice runs in `folder`, where sign-off has not set them up."""
+    osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{path}'" for path in sorted(osdi.glob("*.osdi"))]
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
 class Tester:
     """A production tester: one channel sets the trim pins, one reads ITEST."""
 
@@ -67,8 +74,7 @@ class NgspiceTester(Tester):
         self.code = None
         self.runs = 0
         if "SPICE_USERINIT_DIR" not in os.environ:
-            osdi = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-            (self.folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in sorted(osdi.glob("*.osdi"))))
+            write_spiceinit(self.folder)
 
     def set_code(self, code):
         if code not in range(16):
