@@ -1,9 +1,9 @@
 OTA loop gain, both OTAs in both phases, with the integrator networks (Tian double injection)
-* Each state is its own copy of the integrator around a real ota and cmfb, with static phases.
+* Each state is its own copy of the integrator around a real ota and cmfb, with static phases. The copies
+* below (loopnet, cs2load, loopnet2) must stay equal to integrator1 and integrator2 apart from the probes.
 * Probes: VT* in series with the OTA gates and CMC pin, IT* injecting into the OTA side.
 * L1G/E fixtures set the DC of the summing nodes and CMC, which the SC network leaves floating; they are open at AC.
 
-.param ib1=10u ib2=3.333u
 .param cwire=5f
 
 * supplies and references, 50 ohm with a 5 pF bypass
@@ -17,17 +17,32 @@ CRP vrefp 0 5p
 VRNS vrns 0 1.0
 RRN vrns vrefn 50
 CRN vrefn 0 5p
-* stand-in for the bias block's rppd divider
-RV1 vdd vcmi 20k
-RV2 vcmi 0 10k
-CV vcmi 0 5p
-* stand-in for the bias block: IBIAS sources
-IB11 vdd ib_11 {ib1}
-IB12 vdd ib_12 {ib1}
-IB21 vdd ib_21 {ib2}
-IB22 vdd ib_22 {ib2}
-IBF1 vdd ib_f1 {ib1}
-IBF2 vdd ib_f2 {ib2}
+
+* master bias, trimmed by benches/trimmed.py before the run
+.param trim0=0 trim1=0 trim2=0 trim3=1
+VT0 ts0 0 {trim0*vdd}
+RT0 ts0 t0 1k
+VT1 ts1 0 {trim1*vdd}
+RT1 ts1 t1 1k
+VT2 ts2 0 {trim2*vdd}
+RT2 ts2 t2 1k
+VT3 ts3 0 {trim3*vdd}
+RT3 ts3 t3 1k
+VITEST itest 0 1.0
+
+* Six OTA copies need six IBIAS outputs, so three bias blocks each feed one OTA1 and one OTA2 copy.
+* VCMI comes from the first block alone, as both integrators share one divider in the IP.
+XBA t0 t1 t2 t3 itest ba1 ba2 bac vcmi vdd 0 bias
+XBB t0 t1 t2 t3 itest bb1 bb2 bbc vcmb vdd 0 bias
+XBC t0 t1 t2 t3 itest bc1 bc2 bcc vcmc vdd 0 bias
+VM11 ba1 ib_11 0
+VM21 ba2 ib_21 0
+VM12 bb1 ib_12 0
+VM22 bb2 ib_22 0
+VMF1 bc1 ib_f1 0
+VMF2 bc2 ib_f2 0
+* the third ICMP into a copy of the comparator's bias diode
+XDCC bcc bcc 0 0 sg13_hv_nmos w=7u l=1u
 
 * phase levels
 VHI hi 0 {vdd}
@@ -134,11 +149,13 @@ XN12 o12p o12n vcm vcmi lo hi lo hi hi lo hi lo vdd 0 cs2load
 XL21 vcm vcm vrefp vrefn lo lo hi hi o21p o21n vcm vcmi ib_21 hi lo hi lo lo hi lo hi vdd 0 s21p s21n g21p g21n c21f c21o loopnet2
 * state 22: OTA2 in phase 2 with DP
 XL22 vcm vcm vrefp vrefn hi lo lo hi o22p o22n vcm vcmi ib_22 lo hi lo hi hi lo hi lo vdd 0 s22p s22n g22p g22n c22f c22o loopnet2
-* comparator input, estimated until the comparator lands
-CK21P o21p 0 30f
-CK21N o21n 0 30f
-CK22P o22p 0 30f
-CK22N o22n 0 30f
+* comparators as OTA2's load, held in reset with the preamplifier running
+XK21 o21p o21n lo hi y21 yb21 bac vdd 0 comparator
+XK22 o22p o22n lo hi y22 yb22 bbc vdd 0 comparator
+CK21P o21p 0 10f
+CK21N o21n 0 10f
+CK22P o22p 0 10f
+CK22N o22n 0 10f
 
 * probes
 VT11P g11p s11n dc 0 ac 0
@@ -194,7 +211,18 @@ save v(c12o) v(o12p) v(o12n) i(vt12p) i(vt12n) i(vt12c) v(s21p) v(s21n)
 save v(g21p) v(g21n) v(c21f) v(c21o) v(o21p) v(o21n) i(vt21p) i(vt21n)
 save i(vt21c) v(s22p) v(s22n) v(g22p) v(g22n) v(c22f) v(c22o) v(o22p)
 save v(o22n) i(vt22p) i(vt22n) i(vt22c) i(vsc1p) i(vsc1n) i(vsc2p) i(vsc2n)
+save i(vm11) i(vm12) i(vm21) i(vm22) v(vcmi)
 op
+let ib11 = i(vm11) * 1e6
+let ib12 = i(vm12) * 1e6
+let ib21 = i(vm21) * 1e6
+let ib22 = i(vm22) * 1e6
+let vcmi_op = v(vcmi)
+echo "ibias_11_ua = $&ib11"
+echo "ibias_12_ua = $&ib12"
+echo "ibias_21_ua = $&ib21"
+echo "ibias_22_ua = $&ib22"
+echo "vcmi_v = $&vcmi_op"
 
 * voltage injection
 foreach s 11 12 21 22
