@@ -32,4 +32,7 @@ CW15 dn VSS 20f
 CW16 dnb VSS 20f
 CW17 y VSS 5f
 CW18 yb VSS 5f
+CW19 VREFP VSS 50f
+CW20 VREFN VSS 50f
+CW21 VCM VSS 50f
 .ends

@@ -63,7 +63,8 @@ added the cases D1 to D5. Nothing in this table eases a limit of the specificati
      - minor
      - y is gated by phase 2 ahead of the late-phase delay; the window is measured from DAC switch on to
        virtual-ground switch off.
-     - clocks bench (9.21 ns at ss_cold)
+     - clocks bench (9.21 ns at ss_cold with 150 fF a phase line); the settling bench prints the window with
+       the real integrator loads (9.03 ns at ss_hot, where settling still took 8.62 ns)
    * - R10
      - Power sum left out the folded cascode's 2 I_B.
      - minor
