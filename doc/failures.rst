@@ -18,16 +18,34 @@ Measures in a control block
    ``meas ... val={vdd/2}`` and ``val=$&h`` are not accepted by ngspice inside ``.control``. The threshold is
    now set as a string variable (``set h = "$&half"``) and used as ``val=$h``.
 
-Master bias and trim
---------------------
+Trim bench
+----------
 
 Temperature of a trim reading ignored
    The first trim bench reported a drift of exactly 0 % over temperature. The tester's ``.option temp`` did
    not override the ``.temp`` card of the corner's header. The tester now sets ``option temp`` in the control
    block before the transient, and ngspice reports the analysis temperature it used.
 
+Whole modulator
+---------------
+
+Whole-circuit run too slow for CI
+   The first whole-modulator run at tt, with reltol 1e-4 and 50 ps steps, took 58 minutes for 200 cycles, so
+   twelve runs would not fit CI. With reltol 1e-3, KLU and a 0.5 ns step limit, the same run took 12 minutes and
+   its density at +0.3 of full scale moved by 0.0002. The clock now starts 0.1 us after the supply ramp and the
+   count at 0.5 us.
+
 Integrators and OTA
 -------------------
+
+Open-loop settling bench railed at ss_hot
+   v1 entered the test at +0.25 V with v2 railed at 2.83 V. The DAC ran from the first cycle while the OTAs
+   had no bias yet, and an open-loop bench never removes the charge this leaves on Cint. Y and YB are now held
+   low for the first 16 cycles.
+
+False settling time at ss_hot
+   A settling time of 48.7 ns came from reading the settled value 0.3 ns before the switch edge, after the CLK
+   edge's feedthrough had already moved v1 by 2 mV. The settled value is now read 0.5 ns before that CLK edge.
 
 DC gain short of 55 dB
    The first OTA gave 58.5 dB at tt, too close to the limit for the corners and extraction. The sinks

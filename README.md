@@ -24,7 +24,47 @@ at a third of OTA1's current.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/ocadelta.toml` through `.ci/run` on a clean clone of
+commit a457b6b, on the schematic (no block is drawn yet), at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 125 C),
+ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C) with wcs passives at the slow corners and bcs at the fast one.
+The worst corner is given. The verdict of that run was SIGNOFF OPEN: every row with a figure below is met,
+and the rows not measured yet are the ones that failed, each on the pending list.
+
+| Row | Limit | Worst | At | Source |
+|---|---|---|---|---|
+| Bias after trim, worst of ITEST, IOTA1, IOTA2, ICMP | at most 5 % | 1.90 % | ss_hot corner, 27 C, 3.6 V | schematic |
+| Bias after trim, 20 mismatch samples | at most 5 % | 2.76 % | tt, sample 16 | schematic |
+| ITEST before trim, code 1000 (reported) | none | -9.6 % to +20.7 % | ss at 3.0 V, ff at 3.6 V, both at 27 C | schematic |
+| ITEST drift from 27 C at the trimmed code (reported) | none | +25.2 % at 125 C, -13.7 % at -40 C | ss at 3.0 V | schematic |
+| Bias start-up after the supply ramp | at most 10 us | 0.28 us | ss_cold, 1 us ramp | schematic |
+| OTA DC gain | at least 55 dB | 59.2 dB | ss_cold | schematic (extraction pending) |
+| OTA phase margin, both OTAs in both phases | at least 60 deg | 72.9 deg | ff_cold | schematic (extraction pending) |
+| CM loop phase margin | at least 60 deg | 96.6 deg | ss_cold | schematic (extraction pending) |
+| First integrator settling to 0.1 % | at most 9 ns | 8.62 ns | ss_hot | schematic (extraction pending) |
+| Comparator, 1 mV resolved | at most 3 ns | 1.28 ns | ss_hot | schematic |
+| Comparator offset, 3 sigma of 30 samples (reported) | none | -22.4 / +23.7 mV | tt | schematic |
+| Density error, whole circuit, 0 and +-0.3 of full scale | at most 0.02 | 0.0007 | tt and ss_cold, +0.3 | schematic |
+| Power from VDD and the references | at most 10 mW | 5.19 mW | tt, 0 input | schematic |
+| Model against transistors, density | at most 0.02 | not measured | | pending, no model yet |
+| Peak SNDR in the 1 MHz band | at least 56 dB | not measured | | pending, no model yet |
+| Decimator bench, reset, route and slack | see the limits | not measured | | pending, no decimator yet |
+
+The trim codes that the procedure chose in that run were 0111 at tt, 1011 at both ss corners and 0011 at
+ff_cold. The whole-circuit density was within 0.0007 of the input at all twelve points (four corners, three
+inputs).
+
+A whole-circuit run covers 164 clock cycles and took 777 to 792 s at tt in that run, about 4.8 s a cycle,
+with eight runs sharing eight cores. The benches add estimated wire loads on the nets between blocks (the top
+`ocadelta` carries them); the wire load on each virtual ground (5 fF) is in the block benches only, until the
+extraction of integrator1 gives the real one. In six of the twelve whole-circuit runs the operating point at
+t = 0, where VDD is still 0 V while the references are up, converged only through ngspice's transient fallback.
+The record starts from that powered-down state either way.
+
+![ITEST against trim code](doc/plots/trim_codes.png)
+
+![Integrator outputs and DOUT](doc/plots/loop_waves.png)
+
+Both plots are written by `make plots` (tools/plots.py) at tt on the schematic.
 
 ## Pins
 
@@ -60,8 +100,9 @@ Two commands do all the set-up on a fresh machine with the tools below:
 | `make test` | runs the pytest suite and `signoff run` on every configuration in signoff/ |
 
 `make trim-spread` trims the bias at the kit's mixed MOS and resistor pairings (ff with wcs rppd, ss with bcs
-rppd) with 20 mismatch samples each, and writes doc/trim_spread.csv. `make tables` writes the gm/ID tables in
-doc/gmid/.
+rppd) with 20 mismatch samples each, once at 27 C and 3.3 V, and measures every output at 3.0, 3.3 and 3.6 V
+with that code. Its last run, recorded in doc/trim_spread.csv, trimmed all 40 samples, with a worst output
+error of 3.58 % (untrimmed from -15.5 % to +26.6 %). `make tables` writes the gm/ID tables in doc/gmid/.
 
 The project needs ngspice with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and the
 sign-off command `signoff`, which runs the benches at every corner and judges each figure against the
