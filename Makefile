@@ -2,12 +2,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 
-.PHONY: setup test pytest signoff modulator tables trim-spread plots clean
+.PHONY: setup test pytest signoff modulator tables trim-spread offset-spread plots layout extract clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-test: setup pytest signoff
+test: setup layout extract pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,9 +28,23 @@ tables:
 trim-spread: setup
 	$(PYTHON) tools/trim_spread.py --samples 20 --out doc/trim_spread.csv
 
+# whole modulator at typical with a DC input of 0 on five mismatch samples, recorded in doc/offset_spread.csv
+offset-spread: extract
+	$(PYTHON) tools/offset_spread.py --samples 5 --extracted build/merged --out doc/offset_spread.csv
+
 # datasheet plots in doc/plots/
-plots: setup
+plots: setup layout
 	$(PYTHON) tools/plots.py --out doc/plots
+	$(PYTHON) layout/render.py build/layout/integrator1.gds integrator1 doc/plots/integrator1_layout.png
+
+# integrator1 drawn from the schematics' sizes
+layout: setup
+	$(PYTHON) layout/integrator1.py --out build/layout/integrator1.gds
+
+# Magic's extraction of the drawn cells, and a copy with each device's fingers merged for the modulator's benches
+extract: layout
+	signoff extract signoff/integrator1.toml integrator1 ota
+	$(PYTHON) layout/merge.py build/extracted/integrator1.spice build/extracted/ota.spice --out build/merged
 
 clean:
 	rm -rf build spec

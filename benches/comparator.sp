@@ -35,14 +35,14 @@ cinn inn 0 0.5p
 
 * clocks from the clock generator's drivers, about 200 ohm
 vlat latsrc 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {thalf - tedge} {tper})
-vlatb latbsrc 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {thalf - tedge} {tper})
+vp2 p2src 0 pulse({vdd} 0 {tstart} {tedge} {tedge} {thalf - tedge} {tper})
 rlat latsrc latch 200
-rlatb latbsrc latchb 200
+rp2 p2src p2 200
 
-xdut inp inn latch latchb y yb ibias vdd_dut 0 comparator
+xdut inp inn latch y yb ibias vdd_dut 0 comparator
 
-* DAC logic as the load, gated by LATCHB, which is phase 2
-xdac y yb latchb dp dpb dn dnb vdd 0 daclogic
+* DAC logic as the load, gated by phase 2, the inverse of LATCH
+xdac y yb p2 dp dpb dn dnb vdd 0 daclogic
 cwy y 0 5f
 cwyb yb 0 5f
 cdp dp 0 100f

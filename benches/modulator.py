@@ -11,38 +11,47 @@ import numpy
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, density, ideal_density, read_wrdata, sample_bits  # noqa: E402
+from measure.wake import cycle_means, running_mean, settled_after  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
-from trim.tester import NgspiceTester  # noqa: E402
+from trim.tester import NgspiceTester, trim_sources  # noqa: E402
 
 PERIOD = 1 / 48e6
+RAMP = 0.1e-6
 CLOCK_START = 0.1e-6
 COUNT_START = 0.5e-6
 REFERENCES = {"vrefp": 2.0, "vrefn": 1.0, "vcm": 1.5}
+
+# steady state for the wake-up time: every mean over WAKE_CYCLES cycles within these of the final value
+# The levels move from cycle to cycle with the bitstream (the supply current by 2.5 %, v1's common mode by
+# 10 mV at ff_cold), so they are averaged first.
+SETTLED = {"vcmi_v": ("relative", 0.01), "v1_cm_v": ("absolute", 0.01), "v2_cm_v": ("absolute", 0.01),
+           "idd_ma": ("relative", 0.02)}
+WAKE_CYCLES = 8
 
 DECK = """* ocadelta whole modulator, vin {vin} of full scale, trim code {code:04b}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/circuits/ocadelta.spice"
 
-* At reltol 1e-4 and 50 ps steps one run took 58 minutes at tt and its density at +0.3 of full scale
-* was within 0.0002 of the run with these settings, which takes about 12 minutes.
-.option reltol=1e-3 klu
+* Trapezoidal integration at reltol 2e-3 runs in half the time of gear at reltol 1e-3, and its density at
+* +0.3 of full scale was within 0.0003 of gear's at all four corners, with integrator1 extracted.
+.option reltol=2e-3 klu method=trap
 
-* supply, references and input through their source impedances
-VVDD vdds 0 pwl(0 0 0.1u {vdd})
+* supply, references, input and trim pins through their source impedances, all ramped together from zero
+VVDD vdds 0 pwl(0 0 {ramp} {vdd})
 RVDD vdds vdd 0.2
-VVREFP vrefps 0 2.0
+VVREFP vrefps 0 pwl(0 0 {ramp} 2.0)
 RVREFP vrefps vrefp 20
 CVREFP vrefp 0 100p
-VVREFN vrefns 0 1.0
+VVREFN vrefns 0 pwl(0 0 {ramp} 1.0)
 RVREFN vrefns vrefn 20
 CVREFN vrefn 0 100p
-VVCM vcms 0 1.5
+VVCM vcms 0 pwl(0 0 {ramp} 1.5)
 RVCM vcms vcm 20
 CVCM vcm 0 100p
-VINP inps 0 {vinp}
+VINP inps 0 pwl(0 0 {ramp} {vinp})
 RINP inps inp 100
-VINN inns 0 {vinn}
+VINN inns 0 pwl(0 0 {ramp} {vinn})
 RINN inns inn 100
 
 * clock, 48 MHz, 0.2 ns edges
@@ -51,7 +60,7 @@ RCLK clks clk 50
 
 * trim pins and the tester's ITEST channel
 {trim_sources}
-VITEST itest 0 1.0
+VITEST itest 0 pwl(0 0 {ramp} 1.0)
 
 XDUT inp inn vrefp vrefn vcm clk t0 t1 t2 t3 itest dout vdd 0 ocadelta
 CDOUT dout 0 100f
@@ -64,19 +73,23 @@ tran 0.5n {stop}
 .endc
 .end
 """
-SAVES = {"stream.txt": "v(clk) v(dout)", "supply.txt": "i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)"}
+SAVES = {"stream.txt": "v(clk) v(dout)", "supply.txt": "i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)",
+         "levels.txt": "v(xdut.vcmi) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
 
 
 def write_deck(folder, header, netlist, vdd, vin, code, stop, saves=SAVES):
     """The whole-modulator deck in `folder`; `saves` maps each wrdata file to its vectors."""
-    trim_sources = "\n".join(f"VT{bit} ts{bit} 0 {vdd if code >> bit & 1 else 0}\nRT{bit} ts{bit} t{bit} 1k" for bit in range(4))
     deck = folder / "modulator.sp"
-    deck.write_text(DECK.format(vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd,
+    deck.write_text(DECK.format(vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd, ramp=RAMP,
                                 vinp=1.5 + vin / 2, vinn=1.5 - vin / 2, clock_start=CLOCK_START, high=PERIOD / 2 - 0.2e-9,
-                                period=PERIOD, trim_sources=trim_sources, stop=stop,
+                                period=PERIOD, trim_sources=trim_sources(code, vdd, RAMP), stop=stop,
                                 saves=" ".join(saves.values()),
                                 writes="\n".join(f"wrdata {folder}/{name} {vectors}" for name, vectors in saves.items())))
     return deck
+
+
+class BenchError(Exception):
+    """A run that gives no trustworthy figure."""
 
 
 def simulate(deck):
@@ -84,23 +97,22 @@ def simulate(deck):
     log = done.stdout + done.stderr
     (deck.parent / "modulator.log").write_text(log)
     if done.returncode or re.search(r"(?m)^Error", log):
-        sys.exit(f"ngspice failed; see {deck.parent / 'modulator.log'}")
+        raise BenchError(f"ngspice failed; see {deck.parent / 'modulator.log'}")
     if "Transient op finished" in log:
         print("note: the operating point converged only by the transient fallback", file=sys.stderr)
 
 
-def main():
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vin = float(os.environ.get("SIGNOFF_VIN_DC", "0"))
+def run(header, netlist, folder, vdd, vin):
+    """Trim, run the whole modulator from power-up with a DC input of `vin` of full scale, and measure it."""
+    folder = pathlib.Path(folder)
+    figures = {}
 
     # trim at 27 C and 3.3 V, as the tester does
     try:
         code = trim(NgspiceTester(header, netlist, folder / "trim")).code
     except TrimError as error:
-        sys.exit(f"trim failed: {error}")
-    print(f"code = {code}")
+        raise BenchError(f"trim failed: {error}") from None
+    figures["code"] = code
 
     stop = COUNT_START + (WARMUP + CYCLES + 1) * PERIOD
     simulate(write_deck(folder, header, netlist, vdd, vin, code, stop))
@@ -108,9 +120,8 @@ def main():
     # bitstream
     time, (clock, dout) = read_wrdata(folder / "stream.txt", 2)
     bits = sample_bits(time, clock, dout, vdd, start=COUNT_START)
-    measured = density(bits)
-    print(f"density = {measured:.4f}")
-    print(f"density_error = {abs(measured - ideal_density(vin)):.4f}")
+    figures["density"] = density(bits)
+    figures["density_error"] = abs(figures["density"] - ideal_density(vin))
 
     # power over the weighed cycles, sources' own sign: positive when they deliver
     time, currents = read_wrdata(folder / "supply.txt", 4)
@@ -118,8 +129,41 @@ def main():
     span = time[window][-1] - time[window][0]
     volts = [vdd, REFERENCES["vrefp"], REFERENCES["vrefn"], REFERENCES["vcm"]]
     powers = [-volt * numpy.trapezoid(current[window], time[window]) / span for volt, current in zip(volts, currents)]
-    print(f"supply_ma = {-numpy.trapezoid(currents[0][window], time[window]) / span * 1e3:.4f}")
-    print(f"power_mw = {sum(powers) * 1e3:.4f}")
+    figures["supply_ma"] = -numpy.trapezoid(currents[0][window], time[window]) / span * 1e3
+    figures["power_mw"] = sum(powers) * 1e3
+
+    # levels and supply current cycle by cycle from the end of the ramp
+    level_time, (vcmi, v1p, v1n, v2p, v2n) = read_wrdata(folder / "levels.txt", 5)
+    count = int((stop - RAMP) / PERIOD) - 1
+    means = dict(zip(["vcmi_v", "v1_cm_v", "v2_cm_v"],
+                     cycle_means(level_time, [vcmi, (v1p + v1n) / 2, (v2p + v2n) / 2], RAMP, PERIOD, count).T))
+    means["idd_ma"] = -1e3 * cycle_means(time, [currents[0]], RAMP, PERIOD, count)[:, 0]
+
+    # each level at the first weighed cycle beside its final value, and the wake-up time
+    first = int((COUNT_START - RAMP) / PERIOD + WARMUP)
+    settled = 0
+    for name, (kind, band) in SETTLED.items():
+        final = means[name][-16:].mean()
+        figures[f"{name}_test"] = means[name][first]
+        figures[f"{name}_final"] = final
+        averaged = running_mean(means[name], WAKE_CYCLES)
+        settled = max(settled, settled_after(averaged, band * abs(final) if kind == "relative" else band) + WAKE_CYCLES)
+    figures["wake_us"] = settled * PERIOD * 1e6
+    if settled > first:
+        raise BenchError(f"the loop settled {settled} cycles after the ramp, after the count began at cycle {first}")
+    return figures
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    vin = float(os.environ.get("SIGNOFF_VIN_DC", "0"))
+    try:
+        figures = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                      float(os.environ["SIGNOFF_VDD"]), vin)
+    except BenchError as error:
+        sys.exit(str(error))
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

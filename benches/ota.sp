@@ -1,10 +1,8 @@
 OTA loop gain, both OTAs in both phases, with the integrator networks (Tian double injection)
-* Each state is its own copy of the integrator around a real ota and cmfb, with static phases. The copies
-* below (loopnet, cs2load, loopnet2) must stay equal to integrator1 and integrator2 apart from the probes.
+* Each state is its own copy of the integrator around a real ota and cmfb, with static phases.
 * Probes: VT* in series with the OTA gates and CMC pin, IT* injecting into the OTA side.
-* L1G/E fixtures set the DC of the summing nodes and CMC, which the SC network leaves floating; they are open at AC.
-
-.param cwire=5f
+* The networks' L and E fixtures set the DC of the summing nodes and CMC, which the SC network leaves
+* floating; they are open at AC.
 
 * supplies and references, 50 ohm with a 5 pF bypass
 VDD vdd 0 {vdd}
@@ -48,110 +46,28 @@ XDCC bcc bcc 0 0 sg13_hv_nmos w=7u l=1u
 VHI hi 0 {vdd}
 VLO lo 0 0
 
-* integrator network around an OTA with its gates and CMC brought out
-.subckt loopnet inp inn vrefp vrefn dp dn dpb dnb outp outn vcm vcmi ibias p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
-+ sump sumn gatep gaten cmcf cmco
-XSINP inp leftp p1d p1db vdd vss tgate
-XSINN inn leftn p1d p1db vdd vss tgate
-XSDPP leftp vrefp dp dpb vdd vss tgate
-XSDNP leftp vrefn dn dnb vdd vss tgate
-XSDPN leftn vrefn dp dpb vdd vss tgate
-XSDNN leftn vrefp dn dnb vdd vss tgate
-XSCMP rightp vcmi p1 p1b vdd vss tgate
-XSCMN rightn vcmi p1 p1b vdd vss tgate
-XSSUP rightp sump p2 p2b vdd vss tgate
-XSSUN rightn sumn p2 p2b vdd vss tgate
-XCSP rightp leftp cap_cmim w=12.9u l=12.9u
-XCSN rightn leftn cap_cmim w=12.9u l=12.9u
-XCIP sump outp cap_cmim w=18.2u l=18.2u
-XCIN sumn outn cap_cmim w=18.2u l=18.2u
-XOTA gatep gaten outp outn cmco cmref ibias vdd vss ota
-XCMFB outp outn cmcf vcm cmref p1 p1b p2 p2b vdd vss cmfb
-* summing-node wiring
-CWP sump 0 {cwire}
-CWN sumn 0 {cwire}
-* DC fixtures
-LSP sump vcmi 1e12
-LSN sumn vcmi 1e12
-LCM cmcf cmcx 1e12
-ECM cmcx 0 vol='v(cmref) + (v(outp) + v(outn))/2 - v(vcm)'
-.ends
-
-* next stage of OTA1: integrator2's Cs2 with its switches, the far side at the summing node's DC
-.subckt cs2load outp outn vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
-XSINP outp leftp p1d p1db vdd vss tgate
-XSINN outn leftn p1d p1db vdd vss tgate
-XSRSP leftp vcm p2d p2db vdd vss tgate
-XSRSN leftn vcm p2d p2db vdd vss tgate
-XSRDP dacp vcm p1d p1db vdd vss tgate
-XSRDN dacn vcm p1d p1db vdd vss tgate
-XSCP1 rightp vcmi p1 p1b vdd vss tgate
-XSCP2 rightp vcmi p1 p1b vdd vss tgate
-XSCN1 rightn vcmi p1 p1b vdd vss tgate
-XSCN2 rightn vcmi p1 p1b vdd vss tgate
-XSSP1 rightp vcmi p2 p2b vdd vss tgate
-XSSP2 rightp vcmi p2 p2b vdd vss tgate
-XSSN1 rightn vcmi p2 p2b vdd vss tgate
-XSSN2 rightn vcmi p2 p2b vdd vss tgate
-XCSP rightp leftp cap_cmim w=12.9u l=12.9u
-XCSN rightn leftn cap_cmim w=12.9u l=12.9u
-XCDP rightp dacp cap_cmim w=12.9u l=12.9u
-XCDN rightn dacn cap_cmim w=12.9u l=12.9u
-* output wiring to integrator2
-CWP outp 0 {cwire}
-CWN outn 0 {cwire}
-.ends
-
-* integrator2 network: Cs2 and Cd2 share right plates
-.subckt loopnet2 inp inn vrefp vrefn dp dn dpb dnb outp outn vcm vcmi ibias p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
-+ sump sumn gatep gaten cmcf cmco
-XSINP inp leftp p1d p1db vdd vss tgate
-XSINN inn leftn p1d p1db vdd vss tgate
-XSRSP leftp vcm p2d p2db vdd vss tgate
-XSRSN leftn vcm p2d p2db vdd vss tgate
-XSRDP dacp vcm p1d p1db vdd vss tgate
-XSRDN dacn vcm p1d p1db vdd vss tgate
-XSDPP dacp vrefp dp dpb vdd vss tgate
-XSDNP dacp vrefn dn dnb vdd vss tgate
-XSDPN dacn vrefn dp dpb vdd vss tgate
-XSDNN dacn vrefp dn dnb vdd vss tgate
-XSCP1 rightp vcmi p1 p1b vdd vss tgate
-XSCP2 rightp vcmi p1 p1b vdd vss tgate
-XSCN1 rightn vcmi p1 p1b vdd vss tgate
-XSCN2 rightn vcmi p1 p1b vdd vss tgate
-XSSP1 rightp sump p2 p2b vdd vss tgate
-XSSP2 rightp sump p2 p2b vdd vss tgate
-XSSN1 rightn sumn p2 p2b vdd vss tgate
-XSSN2 rightn sumn p2 p2b vdd vss tgate
-XCSP rightp leftp cap_cmim w=12.9u l=12.9u
-XCSN rightn leftn cap_cmim w=12.9u l=12.9u
-XCDP rightp dacp cap_cmim w=12.9u l=12.9u
-XCDN rightn dacn cap_cmim w=12.9u l=12.9u
-XCIP sump outp cap_cmim w=18.2u l=18.2u
-XCIN sumn outn cap_cmim w=18.2u l=18.2u
-XOTA gatep gaten outp outn cmco cmref ibias vdd vss ota
-XCMFB outp outn cmcf vcm cmref p1 p1b p2 p2b vdd vss cmfb
-CWP sump 0 {cwire}
-CWN sumn 0 {cwire}
-LSP sump vcmi 1e12
-LSN sumn vcmi 1e12
-LCM cmcf cmcx 1e12
-ECM cmcx 0 vol='v(cmref) + (v(outp) + v(outn))/2 - v(vcm)'
-.ends
+* loop networks, built from circuits/integrator1.spice and circuits/integrator2.spice by benches/ota.py with
+* integrator1's extracted wiring
+.include "loopnets.spice"
 
 * state 11: OTA1 in phase 1, holding while Cs2 samples v1 (DP asserted from the last phase 2 is low now)
-XL11 vcm vcm vrefp vrefn lo lo hi hi o11p o11n vcm vcmi ib_11 hi lo hi lo lo hi lo hi vdd 0 s11p s11n g11p g11n c11f c11o loopnet
-XN11 o11p o11n vcm vcmi hi lo hi lo lo hi lo hi vdd 0 cs2load
+XL11 vcm vcm vrefp vrefn lo lo hi hi o11p o11n vcm vcmi ib_11 hi lo hi lo lo hi lo hi vdd 0 s11p s11n g11p g11n c11f c11o loopnet1
+XN11 o11p o11n vrefp vrefn lo lo hi hi vcm vcm vcm vcmi 0 hi lo hi lo lo hi lo hi vdd 0 cs2load
 * state 12: OTA1 in phase 2, integrating with DP
-XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet
-XN12 o12p o12n vcm vcmi lo hi lo hi hi lo hi lo vdd 0 cs2load
+XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet1
+XN12 o12p o12n vrefp vrefn hi lo lo hi vcm vcm vcm vcmi 0 lo hi lo hi hi lo hi lo vdd 0 cs2load
+* wire from integrator1 to integrator2, the top's estimate
+CW11P o11p 0 15f
+CW11N o11n 0 15f
+CW12P o12p 0 15f
+CW12N o12n 0 15f
 * state 21: OTA2 in phase 1
 XL21 vcm vcm vrefp vrefn lo lo hi hi o21p o21n vcm vcmi ib_21 hi lo hi lo lo hi lo hi vdd 0 s21p s21n g21p g21n c21f c21o loopnet2
 * state 22: OTA2 in phase 2 with DP
 XL22 vcm vcm vrefp vrefn hi lo lo hi o22p o22n vcm vcmi ib_22 lo hi lo hi hi lo hi lo vdd 0 s22p s22n g22p g22n c22f c22o loopnet2
 * comparators as OTA2's load, held in reset with the preamplifier running
-XK21 o21p o21n lo hi y21 yb21 bac vdd 0 comparator
-XK22 o22p o22n lo hi y22 yb22 bbc vdd 0 comparator
+XK21 o21p o21n lo y21 yb21 bac vdd 0 comparator
+XK22 o22p o22n lo y22 yb22 bbc vdd 0 comparator
 CK21P o21p 0 10f
 CK21N o21n 0 10f
 CK22P o22p 0 10f

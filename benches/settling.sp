@@ -49,8 +49,8 @@ XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clockgen
 * Y and YB stay low until cycle 16, so the DAC is off while the bias starts. With the DAC running on unbiased OTAs,
 * ss_hot stored +0.25 V on v1 and drove v2 into the rail ahead of the test.
 * From cycle 16, y = -1, +1, +1, -1, which keeps v1 and v2 near zero, then y = -1 from cycle 27 on.
-* Cycle 28 integrates x = +FS against y = -1 (v1 up 1.0 V), cycle 29 adds 0.5 V, and in phase 1 of cycle 30
-* Cs2 takes v1 = +1.5 V, the phase-1 kick.
+* Cycle 28 integrates x = +FS against y = -1 (v1 up 1.0 V), cycle 29 adds 0.8 V, and in phase 1 of cycle 30
+* Cs2 takes v1 = +1.8 V, the phase-1 kick.
 VY ys 0 pulse(0 {vdd} {tc + 17*tper + 3n} 0.2n 0.2n {2*tper - 0.2n} {4*tper} 3)
 RY ys y 200
 VYBA yba 0 pwl(0 0 {tc + 16*tper + 3n} 0 {tc + 16*tper + 3.2n} {vdd})
@@ -58,16 +58,19 @@ VYBB ybs yba pulse(0 {-vdd} {tc + 17*tper + 3n} 0.2n 0.2n {2*tper - 0.2n} {4*tpe
 RYB ybs yb 200
 XDAC y yb p2 dp dpb dn dnb vdd 0 daclogic
 
-* input, +FS for the phase 1 of cycle 28 only, 50 ohm and 0.15 ns edges
-VINP inp_s 0 pwl(0 1.5 {tk - tper/4} 1.5 {tk - tper/4 + 0.15n} 2.0 {tk + 0.75*tper} 2.0 {tk + 0.75*tper + 0.15n} 1.5)
+* input, 50 ohm and 0.15 ns edges
+* +FS in phase 1 of cycle 28 and +0.6 FS in phase 1 of cycle 29, so v1 reaches 1.8 V, 0.9 V a side,
+* the most that the loop drives it to (at a DC input of 0.8 FS), before Cs2 takes it in cycle 30
+.param tx1='tk - tper/4' tx2='tk + 0.75*tper' tx3='tk + 1.75*tper + ext'
+VINP inp_s 0 pwl(0 1.5 {tx1} 1.5 {tx1 + 0.15n} 2.0 {tx2} 2.0 {tx2 + 0.15n} 1.8 {tx3} 1.8 {tx3 + 0.15n} 1.5)
 RINP inp_s inp 50
-VINN inn_s 0 pwl(0 1.5 {tk - tper/4} 1.5 {tk - tper/4 + 0.15n} 1.0 {tk + 0.75*tper} 1.0 {tk + 0.75*tper + 0.15n} 1.5)
+VINN inn_s 0 pwl(0 1.5 {tx1} 1.5 {tx1 + 0.15n} 1.0 {tx2} 1.0 {tx2 + 0.15n} 1.2 {tx3} 1.2 {tx3 + 0.15n} 1.5)
 RINN inn_s inn 50
 
 * the two integrators and the comparator that loads integrator2
 XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd_i1 0 integrator1
 XI2 o1p o1n vrefp vrefn dp dn dpb dnb o2p o2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
-XCMP o2p o2n p2b p2 yc ycb icmp vdd 0 comparator
+XCMP o2p o2n p2b yc ycb icmp vdd 0 comparator
 
 * estimated wire loads, the top level's figures (plain capacitors)
 CW1P o1p 0 15f
@@ -97,12 +100,11 @@ CWVC vcmi 0 50f
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(p1) v(p1d) v(p2) v(dn) v(vcmi) i(vsn1) i(vmb1)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(p1) v(p1d) v(p2) v(dn) v(vcmi) i(vsn1) i(vmb1) v(xi1.cmc) v(xi1.cmref)
 tran 50p 867.5n
 
 * times of the test cycles, as in the .param lines
 * A 50 ps step limit gave the settling times of a 20 ps one within 0.01 ns at tt, in two thirds of the run time.
-* VCMI is still rising at the test (time constant near 0.5 us), which moves only the common mode.
 let tper = 20.8333e-9
 let ext = 40e-9
 let tk = 150e-9 + 28 * tper
@@ -144,6 +146,12 @@ set i = "$&last"
 let j = last + 1
 set ip = "$&j"
 let ts2 = time[$i] + (time[$ip] - time[$i]) * (err[$i] - tol) / (err[$i] - err[$ip])
+* the same at 10 mV, for the small-signal time constant of the tail
+let last = vecmax(k * inside * (err gt 10 * tol))
+set i = "$&last"
+let j = last + 1
+set ip = "$&j"
+let ts2w = time[$i] + (time[$ip] - time[$i]) * (err[$i] - 10 * tol) / (err[$i] - err[$ip])
 
 * phase 1 of cycle 30: Cs2 on v1 to Cs2 sampled
 let t = tk + 2 * tper + ext - 2e-9
@@ -167,14 +175,34 @@ set i = "$&last"
 let j = last + 1
 set ip = "$&j"
 let ts1 = time[$i] + (time[$ip] - time[$i]) * (err[$i] - tol) / (err[$i] - err[$ip])
+let last = vecmax(k * inside * (err gt 10 * tol))
+set i = "$&last"
+let j = last + 1
+set ip = "$&j"
+let ts1w = time[$i] + (time[$ip] - time[$i]) * (err[$i] - 10 * tol) / (err[$i] - err[$ip])
 
-* supply and bias over the four cycles ahead of the test
+* supply, bias and common modes over the four cycles ahead of the test, and over the last 5 ns of the
+* stretched phase 1, which stand for their final values
 let t = tk - 4 * tper
 set tm = "$&t"
 set tn = "$&tk"
+let cm1 = (v(o1p) + v(o1n)) / 2
+let cm2 = (v(o2p) + v(o2n)) / 2
+let cmcoff = v(xi1.cmc) - v(xi1.cmref)
 meas tran iota1 avg i(vsn1) from=$tm to=$tn
 meas tran ibias1 avg i(vmb1) from=$tm to=$tn
-meas tran vcmi_test find v(vcmi) at=$tn
+meas tran vcmi_test avg v(vcmi) from=$tm to=$tn
+meas tran cm1_test avg cm1 from=$tm to=$tn
+meas tran cm2_test avg cm2 from=$tm to=$tn
+let t = tf1 - 5e-9
+set tm = "$&t"
+set tn = "$&tf1"
+meas tran iota1_end avg i(vsn1) from=$tm to=$tn
+meas tran ibias1_end avg i(vmb1) from=$tm to=$tn
+meas tran vcmi_end avg v(vcmi) from=$tm to=$tn
+meas tran cm1_end avg cm1 from=$tm to=$tn
+meas tran cm2_end avg cm2 from=$tm to=$tn
+meas tran cmc_offset_end avg cmcoff from=$tm to=$tn
 let t = t1on - 0.5e-9
 set tm = "$&t"
 meas tran v2_end find v2 at=$tm
@@ -185,6 +213,8 @@ let t_settle_ns = t_settle_p2_ns
 if t_settle_p1_ns > t_settle_ns
   let t_settle_ns = t_settle_p1_ns
 end
+let tau_p2_ns = (ts2 - ts2w) * 1e9 / ln(10)
+let tau_p1_ns = (ts1 - ts1w) * 1e9 / ln(10)
 let window_p2_ns = (t2off - t2on) * 1e9
 let window_p1_ns = (t1off - t1on) * 1e9
 * residuals where the real clock would open the switch
@@ -196,9 +226,14 @@ let drift_p2_mv = (vf2 - vlate2) * 1e3
 let drift_p1_mv = (vf1 - vlate1) * 1e3
 let i_ota1_ua = iota1 * 1e6
 let ibias1_ua = ibias1 * 1e6
+let i_ota1_end_ua = iota1_end * 1e6
+let ibias1_end_ua = ibias1_end * 1e6
+let cmc_offset_mv = cmc_offset_end * 1e3
 echo "t_settle_ns = $&t_settle_ns"
 echo "t_settle_p2_ns = $&t_settle_p2_ns"
 echo "t_settle_p1_ns = $&t_settle_p1_ns"
+echo "tau_p2_ns = $&tau_p2_ns"
+echo "tau_p1_ns = $&tau_p1_ns"
 echo "window_p2_ns = $&window_p2_ns"
 echo "window_p1_ns = $&window_p1_ns"
 echo "residual_p2_mv = $&residual_p2_mv"
@@ -209,7 +244,15 @@ echo "step_p2_v = $&step_p2_v"
 echo "v1_kick_v = $&vf1"
 echo "v2_end_v = $&v2_end"
 echo "i_ota1_ua = $&i_ota1_ua"
+echo "i_ota1_end_ua = $&i_ota1_end_ua"
 echo "ibias1_ua = $&ibias1_ua"
+echo "ibias1_end_ua = $&ibias1_end_ua"
 echo "vcmi_v = $&vcmi_test"
+echo "vcmi_end_v = $&vcmi_end"
+echo "v1_cm_v = $&cm1_test"
+echo "v1_cm_end_v = $&cm1_end"
+echo "v2_cm_v = $&cm2_test"
+echo "v2_cm_end_v = $&cm2_end"
+echo "cmc_offset_mv = $&cmc_offset_mv"
 .endc
 .end

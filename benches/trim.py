@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from trim import TrimError, trim  # noqa: E402
-from trim.tester import OUTPUTS, NgspiceTester  # noqa: E402
+from trim.tester import OUTPUTS, NgspiceTester, output_errors  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 
@@ -29,7 +29,7 @@ def main():
     part = NgspiceTester(header, netlist, folder / "check", vdd=vdd, temp=TRIM_TEMP)
     part.set_code(result.code)
     values = part.read_all()
-    errors = {name: 100 * (values[name] / target - 1) for name, target in OUTPUTS.items()}
+    errors = output_errors(values)
     for name, error in errors.items():
         print(f"{name}_error_pct = {error:.3f}")
     print(f"error_pct = {max(abs(error) for error in errors.values()):.3f}")

@@ -16,21 +16,23 @@ from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester  # noqa: E402
 
 
-def absolute_includes(text, folder):
+def absolute_includes(text, folders):
+    """Include lines with absolute paths, each name looked up in `folders` in order and then in the root."""
     def place(match):
         name = match[2]
-        path = folder / name if (folder / name).exists() else ROOT / name
+        path = next((folder / name for folder in folders if (folder / name).exists()), ROOT / name)
         return f'{match[1]} "{path.resolve()}"'
 
     return re.sub(r"""(?im)^(\.include)\s+['"]?([^'"\s]+)['"]?""", place, text)
 
 
-def main():
-    if len(sys.argv) != 2:
-        sys.exit("usage: trimmed.py DECK")
-    deck = pathlib.Path(sys.argv[1]).resolve()
+def run(deck, files=None):
+    """Trim the bias, then run `deck` at the corner with that code; `files` are written to the run folder first."""
+    deck = pathlib.Path(deck).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
 
     try:
         code = trim(NgspiceTester(header, netlist, folder / "trim")).code
@@ -39,15 +41,22 @@ def main():
 
     title, *body = deck.read_text().split("\n")
     body = [line for line in body if line.strip().lower() != ".end"]
-    text = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', absolute_includes("\n".join(body), deck.parent),
+    text = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
+                      absolute_includes("\n".join(body), [folder, deck.parent]),
                       ".param " + " ".join(f"trim{bit}={code >> bit & 1}" for bit in range(4)), ".end", ""])
-    run = folder / deck.name
-    run.write_text(text)
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+    path = folder / deck.name
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     print(done.stdout + done.stderr)
     print(f"code = {code}")
     if done.returncode or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed on {run}")
+        sys.exit(f"ngspice failed on {path}")
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: trimmed.py DECK")
+    run(sys.argv[1])
 
 
 if __name__ == "__main__":

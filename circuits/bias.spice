@@ -74,10 +74,11 @@ XPC2 ICMP pd VDD VDD sg13_hv_pmos w=8u l=4u
 XPC3 ICMP pd VDD VDD sg13_hv_pmos w=8u l=4u
 
 * VCMI divider
-* three equal 55 kohm segments, 20 uA at 3.3 V; 37 kohm source resistance into the decoupling
-XRD1 VDD vd1 VSS rppd w=1u l=211u
-XRD2 vd1 VCMI VSS rppd w=1u l=211u
-XRD3 VCMI VSS VSS rppd w=1u l=211u
+* three equal 12 kohm segments, 92 uA at 3.3 V; 8 kohm source resistance into the decoupling gives
+* an 80 ns time constant, so VCMI is steady about 0.5 us after the supply
+XRD1 VDD vd1 VSS rppd w=1u l=46u
+XRD2 vd1 VCMI VSS rppd w=1u l=46u
+XRD3 VCMI VSS VSS rppd w=1u l=46u
 * 10 pF, so a few pF of switched load moves VCMI by a small fraction of each kick
 XCD VCMI VSS cap_cmim w=81.6u l=81.6u
 .ends

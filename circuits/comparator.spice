@@ -3,8 +3,7 @@
 * which also keeps the latch kickback off the second integrator. While LATCH is low the
 * StrongARM nodes are pulled to VDD and the SR latch holds Y and YB. When LATCH rises the
 * StrongARM regenerates, one of XA or XB falls and the SR latch takes the new decision.
-* LATCHB is not used by this cut.
-.subckt comparator INP INN LATCH LATCHB Y YB IBIAS VDD VSS
+.subckt comparator INP INN LATCH Y YB IBIAS VDD VSS
 
 * bias
 * gm/ID near 10 at L = 1u and 10 uA, saturated with the tail node down to 0.25 V

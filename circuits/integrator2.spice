@@ -4,8 +4,11 @@
 .subckt integrator2 INP INN VREFP VREFN DP DN DPB DNB OUTP OUTN VCM VCMI IBIAS P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * Cs2 left plates
-XSINP INP LEFTP P1D P1DB VDD VSS tgate
-XSINN INN LEFTN P1D P1DB VDD VSS tgate
+* two gates on the input, since this switch carries OTA1's phase-1 load
+XSINP1 INP LEFTP P1D P1DB VDD VSS tgate
+XSINP2 INP LEFTP P1D P1DB VDD VSS tgate
+XSINN1 INN LEFTN P1D P1DB VDD VSS tgate
+XSINN2 INN LEFTN P1D P1DB VDD VSS tgate
 XSRSP LEFTP VCM P2D P2DB VDD VSS tgate
 XSRSN LEFTN VCM P2D P2DB VDD VSS tgate
 
@@ -34,9 +37,11 @@ XCSN RIGHTN LEFTN cap_cmim w=12.9u l=12.9u
 XCDP RIGHTP DACP cap_cmim w=12.9u l=12.9u
 XCDN RIGHTN DACN cap_cmim w=12.9u l=12.9u
 
-* Cint2, 0.5 pF
-XCIP SUMP OUTP cap_cmim w=18.2u l=18.2u
-XCIN SUMN OUTN cap_cmim w=18.2u l=18.2u
+* Cint2, two 0.25 pF units
+XCIP1 SUMP OUTP cap_cmim w=12.9u l=12.9u
+XCIP2 SUMP OUTP cap_cmim w=12.9u l=12.9u
+XCIN1 SUMN OUTN cap_cmim w=12.9u l=12.9u
+XCIN2 SUMN OUTN cap_cmim w=12.9u l=12.9u
 
 * OTA2 and its CMFB
 XOTA SUMN SUMP OUTP OUTN CMC CMREF IBIAS VDD VSS ota

@@ -9,7 +9,7 @@ XBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITEST iota1 iota2 icmp vcmi VDD VSS bias
 XINT1 INP INN VREFP VREFN dp dn dpb dnb v1p v1n VCM vcmi iota1 p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS integrator1
 XINT2 v1p v1n VREFP VREFN dp dn dpb dnb v2p v2n VCM vcmi iota2 p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS integrator2
 * The comparator regenerates while phase 2 is low, so P2B is its latch clock.
-XCOMP v2p v2n p2b p2 y yb icmp VDD VSS comparator
+XCOMP v2p v2n p2b y yb icmp VDD VSS comparator
 XDAC y yb p2 dp dpb dn dnb VDD VSS daclogic
 XOUT y CLK DOUT VDD VSS outreg
 

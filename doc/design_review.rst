@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, and each fault that could be shown
 with a concrete case is kept here with its fix and the bench or run that covers it. A second reading of the plan
-added the cases D1 to D5. Nothing in this table eases a limit of the specification.
+added the cases D1 to D5, and a review of the changed plan (the decimator, the margin for extraction and the
+model) added R15 to R18. Nothing in this table eases a limit of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,32 @@ added the cases D1 to D5. Nothing in this table eases a limit of the specificati
      - The decimator is not built yet. Its description requires a decimation by 6 to 8 MS/s with the last
        factor of 4 left to a sharper filter with droop correction, and passband and alias checks in its bench.
      - logic bench, not built yet (pending)
+   * - R15
+     - A halfband as the last decimation stage obeys H(f) + H(4 MHz - f) = 1, so the gain of 1.078 that
+       corrects the CIC droop at 1 MHz leaks -0.078 at 3 MHz, and a 3.1 MHz tone lands on 0.9 MHz only
+       29.5 dB down.
+     - serious
+     - The divide-by-2 stage is an odd-length linear-phase FIR designed against the CIC response, not a
+       halfband.
+     - logic bench, not built yet (pending)
+   * - R16
+     - 16-bit words with full scale at 2^15 wrap: all ones is exactly +32768, and a full-scale step
+       overshoots to 1.10 to 1.15 of full scale.
+     - serious
+     - Full scale at 2^14 (the worst bit pattern reaches 1.40 of full scale).
+     - logic bench, not built yet (pending)
+   * - R17
+     - The loop drives v1 to 0.85 to 0.88 V a side at large inputs, but the settling bench kicked OTA1 in
+       phase 1 with only 0.75 V a side, and v2 reaches 1.16 V a side at -1.5 dBFS.
+     - serious
+     - The phase-1 case of the settling bench takes v1 to 1.8 V (0.9 V a side) before Cs2 samples it. The
+       output range of each OTA is measured in its own integrator at ss_hot and 3.0 V, for the model's
+       clipping.
+     - settling bench at every corner; range bench at ss_hot
+   * - R18
+     - The integration window was shortest at ss_hot (9.03 ns), not at ss_cold where the plan looked, so an
+       extracted core settling in 8.99 ns would pass 9 ns with 30 ps before the switch opens.
+     - serious
+     - The window floor of 9.2 ns holds at every corner, with at least 0.3 ns of non-overlap left at
+       ff_cold.
+     - clocks bench at every corner, rows clock_window (at least 9.2 ns), clock_nonoverlap (at least 0.3 ns) and the plan's bounds on the longest gap and the early-to-late delay, in the project's configuration

@@ -14,6 +14,23 @@ Integration window short at ss_cold
    9.21 ns with 0.37 ns of non-overlap left at ff_cold. Making the first buffer wider too cut the ff_cold
    non-overlap to 0.26 ns, under its 0.3 ns floor, so that step was undone.
 
+Integration window short at ss_hot
+   With integrator1's switches doubled, the clocks bench gave 9.03 ns at ss_hot, the shortest corner (R18 of
+   the second plan review), against the 9.2 ns floor. Every delay that shortens the window (non-overlap,
+   early to late phase, DAC logic) was a chain of gate delays, which grow by about 1.7 from ff_cold to
+   ss_hot, while the 0.3 ns non-overlap floor is set at ff_cold. The complement lines also lagged their true
+   lines by up to 0.1 ns at ss_hot, and each lag came off a window. The generator was redrawn: the late
+   phases now rise with the early ones and only their fall is held, by an rppd RC and one inverter, so the
+   early-to-late delay no longer shortens the window's start; a quarter of the non-overlap comes from an rppd
+   resistor, which moves far less over corners than a gate; cross-coupled inverters pull each true and
+   complement pair to within 40 ps; and the DAC logic takes P2 with a held fall of its own. The clocks
+   bench (one run at each corner, before the comparator's unused port was removed) then gave windows of
+   9.594 ns at tt, 9.325 ns at ss_hot, 9.553 ns at ss_cold and 9.743 ns at ff_cold, with 0.315 ns of
+   non-overlap and 0.221 ns from early to late phase at ff_cold. The window, the non-overlap and the plan's other timing
+   bounds are now rows of the project's configuration on the clocks bench.
+   The first run of those rows voided at ss_hot: the final-value measures asked for the last time point of the
+   run (1.3 us), which ngspice's ``find ... at`` rejects as out of interval. They now read at 1.299 us.
+
 Measures in a control block
    ``meas ... val={vdd/2}`` and ``val=$&h`` are not accepted by ngspice inside ``.control``. The threshold is now
    set as a string variable (``set h = "$&half"``) and used as ``val=$h``.
@@ -34,6 +51,16 @@ Whole-circuit run too slow for CI
    runs would not fit CI. With reltol 1e-3, KLU and a 0.5 ns step limit, the same run took 12 minutes and its
    density at +0.3 of full scale moved by 0.0002. The clock now starts 0.1 us after the supply ramp and the count
    at 0.5 us.
+
+Whole-circuit run slower with integrator1 extracted
+   The settling deck took 987 s at tt with Magic's extraction of integrator1 against 627 s on the schematic,
+   for the same number of time points (both run outside sign-off on a loaded machine). Magic gives every finger
+   as its own transistor, 235 devices in integrator1 against 87 in its schematic, and lumping the coupling
+   capacitors under 0.5 fF to ground saved nothing. ``make extract`` now merges the fingers of each device
+   back into one instance (layout/merge.py, 86 devices), which ran the same deck in 694 s with the same
+   settling times within 0.02 ns. The whole-circuit deck also moved from gear at reltol 1e-3 to trapezoidal
+   integration at reltol 2e-3, which halved its time (349 s against 765 s at tt, +0.3 of full scale) and
+   moved the density by at most 0.0003 at the four corners.
 
 Integrators and OTA
 -------------------
@@ -67,6 +94,32 @@ Settling window past the phase edge
 Settling measure voided at ss_hot
    When phase 2 never entered the 1 mV band, the measure found nothing and voided the run. The bench now prints the
    whole window as the settling time, with the residual, when the phase ends outside the band.
+
+Settling bench tested at the wrong input common mode
+   The settling bench printed VCMI = 0.78 V at ss_hot and 0.90 V at tt at the test, against 1.0 V and 1.1 V
+   steady, because the VCMI divider (three 55 kohm segments into 10 pF, 0.37 us) was still charging 0.6 us
+   after the supply ramp. The divider is now three 12 kohm segments (92 uA at 3.3 V), and the bench prints VCMI,
+   the common modes and the bias currents at the test beside their values at the end of the run. At the right
+   common mode the first cut settled more slowly, 8.87 ns instead of 8.62 ns at ss_hot.
+
+Settling at ss_hot near the window
+   The first cut settled in 8.87 ns at ss_hot (phase 2, steady VCMI) in a 9.03 ns window. The error tail
+   decayed with a time constant of 1.19 ns, where the AC loop gain of the same state predicted 0.65 ns, and
+   slewing was over after about 2.5 ns, so small-signal settling set the figure. One change at a time, in the
+   settling deck at ss_hot with code 1011 (run outside sign-off, one ngspice thread each): OTA1's bias 4/3
+   higher gave 8.26 ns, every transmission gate twice as wide gave 7.73 ns, and CMFB capacitors of half the
+   size gave 8.53 ns. The switch resistance in series with Cs1 and Cs2 was the main cause, so the switches in
+   integrator1's phase-2 path (DAC and summing) and integrator2's input switches are now two gates in
+   parallel (7.28 ns), and the CMFB capacitors went from 60 fF and 30 fF to 40 fF and 20 fF (6.96 ns). The
+   OTA and its current are unchanged.
+
+Output common mode 0.25 V above VCM
+   With the settling deck's probes on the common mode, v1 sat at 1.63 V at ss_hot, 1.75 V at tt and 1.87 V at
+   ff_cold instead of 1.5 V, while the AC bench's operating point (with a DC fixture in place of the switched
+   capacitors) put it at 1.51 V. The CMFB used the integrators' switch, whose channel charge of several fC on
+   30 fF set capacitors shifted CMC. A near-minimum gate (``cmswitch``, 0.6u and 1.2u) now switches the CMFB,
+   which puts v1 at 1.50 to 1.53 V and settles in 6.75 ns (phase 2) and 6.26 ns (phase 1) at ss_hot and
+   5.43 ns at tt, in the same deck.
 
 Summing nodes and CMC without a DC path
    The switched-capacitor network leaves the virtual grounds and CMC floating at DC. The transient benches start
@@ -105,6 +158,70 @@ Trim steps uneven
 Start-up parameter overridden
    The start-up deck's own ``.param tramp`` came after the corner's value and overrode it. The deck no longer sets
    it.
+
+Output range bench
+------------------
+
+Range bench too slow
+   The first cut ran 69 cycles at reltol 1e-4 with a 50 ps step limit and took 12 minutes at ss_hot on the
+   schematic and 24 minutes with integrator1 extracted. With reltol 1e-3, KLU, a 0.2 ns step limit and a
+   shorter cycle plan it takes 5 to 6.5 minutes there; its ramp steps moved by less than 0.15 mV.
+
+No OTA2 knee in the record
+   With the DAC off through a 24-cycle warm-up, the open-loop integrators added up integrator1's offset, so v2
+   entered its ramp 0.6 V low, and v1 was held 80 to 100 mV under target, which cut the v2 step to 0.10 V. The
+   warm-up now runs the DAC against an equal input (x = y), v1 is held at 1.3 V and the v2 ramp is sized for
+   0.12 V steps.
+
+First step of a ramp out of line
+   The first v2 step read 1.18 of ideal at ss_hot, because OTA2 had not finished the setup step by the end of
+   phase 2. The knee search starts at each ramp's second step.
+
+Ideal v2 step from the wrong sample
+   Taking v1 at the end of phase 2 gave a low-level ratio of 1.04 at tt, because v1 still moves about 2.4 mV
+   in phase 1. The ideal step now uses v1 at the end of phase 1, which is what Cs2 samples.
+
+Record too short at tt
+   With ramp lengths fixed for 3.0 V, the tt ramp of v1 ended at 52 % of ideal, before its 50 % point. Both
+   ramps now scale with VDD.
+
+Layout of integrator1
+---------------------
+
+PCell sizes without a unit
+   A PCell width given as ``"4"`` was read as 4 m, and the layout script grew to 12 GB. Sizes are passed as
+   strings with their unit (``"4u"``).
+
+PCell shapes in pieces
+   The kit's PCells came into gdstk with the active area in 0.3 um squares, which gave wrong device outlines.
+   Each layer is merged when a PCell is copied in.
+
+Metal1 notch in the transmission gate
+   DRC found M1.b (0.15 um) where a via pad sat beside the step in the nMOS-to-pMOS link. Each column is now one
+   Metal1 strip of uniform width.
+
+pSD gaps between pMOS devices
+   pMOS PCells 0.5 um apart left 0.14 um gaps in their pSD (pSD.b). One pSD shape now covers each pMOS row.
+
+Supply ring shorted VDD to VSS
+   The ring was placed from the bounding box before the left switch bank's supply columns existed, and one of
+   them landed on the ring's VSS side. The ring is drawn last.
+
+Via stacks too close
+   The CMFB's CMREF track and the OTA's CMREF pin were 0.2 um apart in height, and their via stacks collided
+   (V3.b). Where two ends are that close the route jogs on one metal.
+
+Phase lines cut off from the CMFB
+   The sensing capacitors pushed the CMFB bank out from under the routing channel. The buses run across the
+   sensing capacitor region and the phase columns avoid the capacitor landings.
+
+OTA ports without labels
+   LVS of the OTA cell failed because its ports were labelled only in integrator1. They are labelled in the OTA
+   cell too.
+
+Coupling between the virtual grounds and between the folding nodes
+   The first extraction gave 7.0 fF between SUMP and SUMN and 12.6 fF between FOLDP and FOLDN. The OTA's input
+   tracks are on a 2 um pitch and the folding tracks apart, which brought them to 2.7 fF and 6.0 fF.
 
 gm/ID tables
 ------------

@@ -105,3 +105,33 @@ def test_a_good_trim_appends_one_record(tmp_path):
     assert die == "D3" and int(code, 2) == best_code(TARGET_A * 0.9)
     assert float(before) == pytest.approx(9.0 * 61 / 60, abs=1e-3)
     assert abs(float(after) / 10 - 1) < 0.05
+
+
+def test_output_errors_against_each_target():
+    from trim.tester import output_errors
+    values = {"itest": 10.5e-6, "iota1": 9.5e-6, "iota2": 10e-6 / 3 * 1.02, "icmp": 10e-6}
+    errors = output_errors(values)
+    assert errors["itest"] == pytest.approx(5.0)
+    assert errors["iota1"] == pytest.approx(-5.0)
+    assert errors["iota2"] == pytest.approx(2.0)
+    assert errors["icmp"] == pytest.approx(0.0)
+    with pytest.raises(KeyError):
+        output_errors({"itest": 10e-6})
+
+
+def test_trim_pins_follow_the_code_and_the_supply_ramp():
+    from trim.tester import trim_sources
+    lines = trim_sources(0b1001, 3.0, 1e-7).splitlines()
+    assert lines[0] == "VT0 ts0 0 pwl(0 0 1e-07 3.0)"
+    assert lines[2] == "VT1 ts1 0 pwl(0 0 1e-07 0)"
+    assert lines[6] == "VT3 ts3 0 pwl(0 0 1e-07 3.0)"
+    with pytest.raises(ValueError):
+        trim_sources(16, 3.3, 1e-7)
+
+
+def test_tester_loads_are_the_blocks_own_input_diodes():
+    from trim.tester import input_device
+    assert input_device("ota", "XMREF").startswith("sg13_hv_nmos w=")
+    assert input_device("comparator", "XMB").startswith("sg13_hv_nmos w=")
+    with pytest.raises(LookupError):
+        input_device("ota", "XNOSUCH")

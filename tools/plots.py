@@ -24,7 +24,7 @@ from trim.tester import NgspiceTester, write_spiceinit  # noqa: E402
 
 PAIRINGS = {"tt, typical rppd": ("tt", "typ"), "ff, wcs rppd": ("ff", "wcs"), "ss, bcs rppd": ("ss", "bcs")}
 WAVE_CYCLES = 40
-LEAVES = ("tgate", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "comparator", "bias")
+LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "comparator", "bias")
 
 
 def trim_codes(work, out):

@@ -14,7 +14,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from trim import TrimError, trim  # noqa: E402
-from trim.tester import OUTPUTS, NgspiceTester  # noqa: E402
+from trim.tester import NgspiceTester, output_errors  # noqa: E402
 from tools.kit import cells, header  # noqa: E402
 
 PAIRINGS = {"ff_wcs": ("ff", "wcs"), "ss_bcs": ("ss", "bcs")}
@@ -38,7 +38,7 @@ def one(pairing, seed, folder):
         part = NgspiceTester(folder / "header.spice", folder / "cells.spice", folder / f"check{vdd}", vdd=vdd)
         part.set_code(result.code)
         values = part.read_all()
-        worst = max([worst] + [abs(100 * (values[name] / target - 1)) for name, target in OUTPUTS.items()])
+        worst = max([worst] + [abs(error) for error in output_errors(values).values()])
     return row | {"code": f"{result.code:04b}", "untrimmed_pct": f"{100 * (result.before_a / 10e-6 - 1):.2f}",
                   "worst_error_pct": f"{worst:.2f}", "note": ""}
 

@@ -4,7 +4,11 @@ import pathlib
 import re
 import subprocess
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUTS = {"itest": 10e-6, "iota1": 10e-6, "iota2": 10e-6 / 3, "icmp": 10e-6}
+
+# each bias output runs into the input diode of the block it feeds
+LOADS = {"iota1": ("ota", "XMREF"), "iota2": ("ota", "XMREF"), "icmp": ("comparator", "XMB")}
 
 DECK = """* bias reading, code {code:04b}
 .include "{header}"
@@ -19,13 +23,13 @@ XBIAS t0 t1 t2 t3 itest iota1 iota2 icmp vcmi vdd 0 bias
 * tester channel on ITEST, held at {vtest} V
 VITEST itest 0 {vtest}
 
-* the blocks' bias inputs
+* the blocks' own bias input diodes
 VAOTA1 iota1 d1 0
-XDOTA1 d1 d1 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+XDOTA1 d1 d1 0 0 {load_iota1}
 VAOTA2 iota2 d2 0
-XDOTA2 d2 d2 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+XDOTA2 d2 d2 0 0 {load_iota2}
 VACMP icmp d3 0
-XDCMP d3 d3 0 0 sg13_hv_nmos w={load_w}u l={load_l}u
+XDCMP d3 d3 0 0 {load_icmp}
 
 .control
 set num_threads=1
@@ -39,6 +43,31 @@ meas tran icmp avg i(vacmp) from={start}u to={stop}u
 .endc
 .end
 """
+
+
+def trim_sources(code, vdd, ramp):
+    """Trim pins of `code`, driven through 1 kohm and ramped with the supply over `ramp` seconds."""
+    if code not in range(16):
+        raise ValueError(f"trim code {code} is outside 0 to 15")
+    return "\n".join(f"VT{bit} ts{bit} 0 pwl(0 0 {ramp:g} {vdd if code >> bit & 1 else 0})\nRT{bit} ts{bit} t{bit} 1k"
+                     for bit in range(4))
+
+
+def output_errors(values):
+    """Each bias output's distance from its own target, in percent."""
+    missing = set(OUTPUTS) - set(values)
+    if missing:
+        raise KeyError(f"no reading of {', '.join(sorted(missing))}")
+    return {name: 100 * (values[name] / target - 1) for name, target in OUTPUTS.items()}
+
+
+def input_device(cell, name):
+    """Model and size of device `name` in circuits/CELL.spice, as the instance line gives them."""
+    for line in (ROOT / "circuits" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == name.upper():
+            return " ".join(words[5:])
+    raise LookupError(f"no device {name} in circuits/{cell}.spice")
 
 
 def write_spiceinit(folder):
@@ -62,15 +91,15 @@ class NgspiceTester(Tester):
     """The bias block in ngspice, with the kit's models in `header` and the cells in `netlist`.
 
     The ITEST channel holds the pin at `vtest` and reads the current that flows into it. The other
-    outputs run into diode-connected nMOS devices like the blocks' bias inputs and are read too.
+    outputs run into copies of the input diodes of the blocks they feed and are read too.
     """
 
-    def __init__(self, header, netlist, folder, vdd=3.3, temp=27.0, vtest=1.0, load_w=4.0, load_l=2.0):
+    def __init__(self, header, netlist, folder, vdd=3.3, temp=27.0, vtest=1.0):
         self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd, self.temp, self.vtest = vdd, temp, vtest
-        self.load_w, self.load_l = load_w, load_l
+        self.loads = {f"load_{output}": input_device(*device) for output, device in LOADS.items()}
         self.code = None
         self.runs = 0
         if "SPICE_USERINIT_DIR" not in os.environ:
@@ -89,12 +118,10 @@ class NgspiceTester(Tester):
         if self.code is None:
             raise RuntimeError("no trim code set")
         self.runs += 1
-        trim_sources = "\n".join(
-            f"VT{bit} ts{bit} 0 {self.vdd if self.code >> bit & 1 else 0}\nRT{bit} ts{bit} t{bit} 1k" for bit in range(4))
         deck = self.folder / f"reading{self.runs}.sp"
         deck.write_text(DECK.format(code=self.code, header=self.header, netlist=self.netlist, temp=self.temp,
-                                    vdd=self.vdd, vtest=self.vtest, trim_sources=trim_sources, start=25, stop=30,
-                                    load_w=self.load_w, load_l=self.load_l))
+                                    vdd=self.vdd, vtest=self.vtest, trim_sources=trim_sources(self.code, self.vdd, 1e-6),
+                                    start=25, stop=30, **self.loads))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
                               timeout=600, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
         log = done.stdout + done.stderr
