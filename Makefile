@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 
-.PHONY: setup test pytest signoff modulator tables trim-spread offset-spread plots layout extract clean
+.PHONY: setup test pytest signoff modulator tables trim-spread offset-spread settings-check plots layout extract clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -18,7 +18,7 @@ signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # whole modulator at typical with a DC input (VIN of full scale)
-modulator: setup
+modulator: extract
 	signoff sim signoff/ocadelta.toml modulator --corner tt --at vin_dc=$(VIN)
 
 tables:
@@ -32,9 +32,13 @@ trim-spread: setup
 offset-spread: extract
 	$(PYTHON) tools/offset_spread.py --samples 5 --extracted build/merged --out doc/offset_spread.csv
 
+# whole modulator at every corner at the bench's fast and the reference simulator settings, in doc/settings_check.csv
+settings-check: extract
+	$(PYTHON) tools/settings_check.py --extracted build/merged --out doc/settings_check.csv
+
 # datasheet plots in doc/plots/
-plots: setup layout
-	$(PYTHON) tools/plots.py --out doc/plots
+plots: setup extract
+	$(PYTHON) tools/plots.py --out doc/plots --extracted build/merged
 	$(PYTHON) layout/render.py build/layout/integrator1.gds integrator1 doc/plots/integrator1_layout.png
 
 # integrator1 drawn from the schematics' sizes

@@ -28,14 +28,18 @@ SETTLED = {"vcmi_v": ("relative", 0.01), "v1_cm_v": ("absolute", 0.01), "v2_cm_v
            "idd_ma": ("relative", 0.02)}
 WAKE_CYCLES = 8
 
+# Trapezoidal integration at reltol 2e-3 runs in about half the time of gear at reltol 1e-3; the
+# whole-circuit density of both is recorded at every corner by `make settings-check`.
+FAST = "reltol=2e-3 klu method=trap"
+REFERENCE = "reltol=1e-3 klu method=gear"
+
 DECK = """* ocadelta whole modulator, vin {vin} of full scale, trim code {code:04b}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/circuits/ocadelta.spice"
 
-* Trapezoidal integration at reltol 2e-3 runs in half the time of gear at reltol 1e-3, and its density at
-* +0.3 of full scale was within 0.0003 of gear's at all four corners, with integrator1 extracted.
-.option reltol=2e-3 klu method=trap
+* simulator settings: FAST below, checked against REFERENCE by tools/settings_check.py (doc/settings_check.csv)
+.option {options}
 
 * supply, references, input and trim pins through their source impedances, all ramped together from zero
 VVDD vdds 0 pwl(0 0 {ramp} {vdd})
@@ -68,7 +72,9 @@ CDOUT dout 0 100f
 .control
 set num_threads=1
 save {saves}
-tran 0.5n {stop}
+* Every source is 0 V at t = 0, so the powered-down state is every node at 0 V, and uic starts there. An
+* operating point there still needed the transient fallback at ss_cold.
+tran 0.5n {stop} uic
 {writes}
 .endc
 .end
@@ -77,10 +83,10 @@ SAVES = {"stream.txt": "v(clk) v(dout)", "supply.txt": "i(vvdd) i(vvrefp) i(vvre
          "levels.txt": "v(xdut.vcmi) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
 
 
-def write_deck(folder, header, netlist, vdd, vin, code, stop, saves=SAVES):
+def write_deck(folder, header, netlist, vdd, vin, code, stop, saves=SAVES, options=FAST):
     """The whole-modulator deck in `folder`; `saves` maps each wrdata file to its vectors."""
     deck = folder / "modulator.sp"
-    deck.write_text(DECK.format(vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd, ramp=RAMP,
+    deck.write_text(DECK.format(options=options, vin=vin, code=code, header=header, netlist=netlist, root=ROOT, vdd=vdd, ramp=RAMP,
                                 vinp=1.5 + vin / 2, vinn=1.5 - vin / 2, clock_start=CLOCK_START, high=PERIOD / 2 - 0.2e-9,
                                 period=PERIOD, trim_sources=trim_sources(code, vdd, RAMP), stop=stop,
                                 saves=" ".join(saves.values()),
@@ -98,11 +104,9 @@ def simulate(deck):
     (deck.parent / "modulator.log").write_text(log)
     if done.returncode or re.search(r"(?m)^Error", log):
         raise BenchError(f"ngspice failed; see {deck.parent / 'modulator.log'}")
-    if "Transient op finished" in log:
-        print("note: the operating point converged only by the transient fallback", file=sys.stderr)
 
 
-def run(header, netlist, folder, vdd, vin):
+def run(header, netlist, folder, vdd, vin, options=FAST):
     """Trim, run the whole modulator from power-up with a DC input of `vin` of full scale, and measure it."""
     folder = pathlib.Path(folder)
     figures = {}
@@ -115,7 +119,7 @@ def run(header, netlist, folder, vdd, vin):
     figures["code"] = code
 
     stop = COUNT_START + (WARMUP + CYCLES + 1) * PERIOD
-    simulate(write_deck(folder, header, netlist, vdd, vin, code, stop))
+    simulate(write_deck(folder, header, netlist, vdd, vin, code, stop, options=options))
 
     # bitstream
     time, (clock, dout) = read_wrdata(folder / "stream.txt", 2)

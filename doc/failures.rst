@@ -60,7 +60,22 @@ Whole-circuit run slower with integrator1 extracted
    back into one instance (layout/merge.py, 86 devices), which ran the same deck in 694 s with the same
    settling times within 0.02 ns. The whole-circuit deck also moved from gear at reltol 1e-3 to trapezoidal
    integration at reltol 2e-3, which halved its time (349 s against 765 s at tt, +0.3 of full scale) and
-   moved the density by at most 0.0003 at the four corners.
+   moved the density by at most 0.0003 at the four corners (runs outside sign-off, before the clock generator was
+   redrawn). ``make settings-check`` now records both settings at every corner; its run on the committed design
+   (doc/settings_check.csv) gave a difference of at most 0.0010, at ss_hot, against the 0.02 limit.
+
+Operating point at zero supply needed the transient fallback
+   With every source ramped from 0 V with VDD, the operating point at t = 0 is the powered-down state, all nodes
+   at 0 V. In the CI run of commit 91dc9df, gmin and source stepping still failed at ss_cold in all three
+   whole-circuit runs, and ngspice reached that state only by its transient fallback. The bench now starts the
+   transient with ``uic`` from all nodes at 0 V, which is the same state, stated directly.
+
+OTA gain fault lost with the OTA drawn
+   In the same CI run the planted OTA gain fault (cascode bias diode drawn too wide) gave no figure: the patch
+   changed the OTA's schematic, and sign-off refused the unchanged extraction of the drawn OTA as not that
+   cell's. The layout script draws the OTA from the schematic's sizes, so the fault now rebuilds the layout and
+   its extraction (``make extract``) after the patch, and the slip reaches the simulated OTA as it would on a
+   chip.
 
 Integrators and OTA
 -------------------

@@ -1,16 +1,17 @@
 """ngspice header and cell netlist for runs outside sign-off (make targets and plots)."""
+import importlib.util
 import os
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def header(process="tt", res="typ", cap="typ", temp=27, vdd=3.3, seed=None):
+def header(process="tt", res="typ", cap="typ", temp=27, vdd=3.3, seed=None, hbt="typ"):
     """Model sections of one corner; a seed draws one mismatch sample."""
     models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if seed else ""
     sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}", "RES": f"res_{res}{end}",
-                "CAP": f"cap_{cap}", "HBT": "hbt_typ", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+                "CAP": f"cap_{cap}", "HBT": f"hbt_{hbt}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".option seed={seed or 1} method=gear reltol=1e-4", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
@@ -19,3 +20,25 @@ def header(process="tt", res="typ", cap="typ", temp=27, vdd=3.3, seed=None):
 def cells(*names):
     """The schematics of the named cells, as one netlist."""
     return "".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n" for name in names)
+
+
+# the leaf cells of the top, in the order of the schematic netlist
+LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "comparator", "bias")
+
+
+def whole_netlist(extracted):
+    """Schematics of the leaf cells, with those that `extracted` holds in their place, and the extracted names."""
+    extracted = pathlib.Path(extracted)
+    parts = []
+    for name in LEAVES:
+        path = extracted / f"{name}.spice"
+        parts.append(path.read_text() + "\n" if path.exists() else cells(name))
+    return "".join(parts), [name for name in LEAVES if (extracted / f"{name}.spice").exists()]
+
+
+def modulator_bench():
+    """benches/modulator.py as a module."""
+    spec = importlib.util.spec_from_file_location("modulator", ROOT / "benches/modulator.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

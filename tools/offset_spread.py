@@ -8,7 +8,6 @@ build/merged/.
 import argparse
 import concurrent.futures
 import csv
-import importlib.util
 import pathlib
 import sys
 import tempfile
@@ -16,27 +15,10 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import MeasureError  # noqa: E402
-from tools.kit import cells, header  # noqa: E402
+from tools.kit import header, modulator_bench, whole_netlist  # noqa: E402
 from trim.tester import write_spiceinit  # noqa: E402
 
-LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "comparator", "bias")
 FULL_SCALE_MV = 1000.0
-
-
-def bench():
-    spec = importlib.util.spec_from_file_location("modulator", ROOT / "benches/modulator.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def netlist(extracted):
-    """Schematics of the leaf cells, with the extracted ones in their place."""
-    parts = []
-    for name in LEAVES:
-        path = extracted / f"{name}.spice"
-        parts.append(path.read_text() + "\n" if path.exists() else cells(name))
-    return "".join(parts), [name for name in LEAVES if (extracted / f"{name}.spice").exists()]
 
 
 def one(seed, folder, extracted):
@@ -44,10 +26,10 @@ def one(seed, folder, extracted):
     folder.mkdir(parents=True)
     write_spiceinit(folder)
     (folder / "header.spice").write_text(header("tt", seed=seed))
-    text, views = netlist(extracted)
+    text, views = whole_netlist(extracted)
     (folder / "cells.spice").write_text(text)
     row = {"seed": seed, "extracted": " ".join(views) or "none"}
-    modulator = bench()
+    modulator = modulator_bench()
     try:
         figures = modulator.run(folder / "header.spice", folder / "cells.spice", folder, 3.3, 0.0)
     except (modulator.BenchError, MeasureError) as error:

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots: ITEST against trim code at three pairings, and the loop's waveforms at typical.
+"""Datasheet plots: ITEST against trim code at three pairings, and the loop's waveforms at typical with
+integrator1 extracted.
 
 This is the make target plots; it writes the PNG files in doc/plots/, which are committed.
 """
 import argparse
-import importlib.util
 import pathlib
 import sys
 import tempfile
@@ -18,13 +18,12 @@ import numpy  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import read_wrdata, rising_edges  # noqa: E402
-from tools.kit import cells, header  # noqa: E402
+from tools.kit import cells, header, modulator_bench, whole_netlist  # noqa: E402
 from trim import trim  # noqa: E402
 from trim.tester import NgspiceTester, write_spiceinit  # noqa: E402
 
 PAIRINGS = {"tt, typical rppd": ("tt", "typ"), "ff, wcs rppd": ("ff", "wcs"), "ss, bcs rppd": ("ss", "bcs")}
 WAVE_CYCLES = 40
-LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "comparator", "bias")
 
 
 def trim_codes(work, out):
@@ -50,15 +49,16 @@ def trim_codes(work, out):
     figure.savefig(out / "trim_codes.png")
 
 
-def loop_waves(work, out, vin):
-    spec = importlib.util.spec_from_file_location("modulator", ROOT / "benches/modulator.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+def loop_waves(work, out, vin, extracted):
+    bench = modulator_bench()
     folder = work / "waves"
     folder.mkdir()
     write_spiceinit(folder)
     (folder / "header.spice").write_text(header())
-    (folder / "cells.spice").write_text(cells(*LEAVES))
+    text, views = whole_netlist(extracted)
+    if not views:
+        raise SystemExit(f"{extracted}: no extracted cell; run make extract")
+    (folder / "cells.spice").write_text(text)
     code = trim(NgspiceTester(folder / "header.spice", folder / "cells.spice", folder / "trim")).code
     stop = bench.COUNT_START + WAVE_CYCLES * bench.PERIOD
     saves = {"waves.txt": "v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
@@ -77,7 +77,7 @@ def loop_waves(work, out, vin):
                  numpy.interp(edges[edges >= bench.COUNT_START], time, dout), "k.", markersize=3)
     axes[2].set_ylabel("DOUT (V)")
     axes[2].set_xlabel(f"time after {bench.COUNT_START * 1e6:.1f} us (ns)")
-    axes[0].set_title(f"Integrator outputs and DOUT at tt, {vin:+.1f} of full scale, code {code:04b} (schematic)", fontsize=9)
+    axes[0].set_title(f"Integrator outputs and DOUT at tt, {vin:+.1f} of full scale, code {code:04b}, {' and '.join(views)} extracted", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -89,6 +89,7 @@ def main():
     parser.add_argument("--out", default="doc/plots")
     parser.add_argument("--vin", type=float, default=0.3)
     parser.add_argument("--only", choices=["trim", "waves"])
+    parser.add_argument("--extracted", default=str(ROOT / "build/merged"), help="extracted cells for the loop's waveforms")
     args = parser.parse_args()
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -97,7 +98,7 @@ def main():
         if args.only != "waves":
             trim_codes(work, out)
         if args.only != "trim":
-            loop_waves(work, out, args.vin)
+            loop_waves(work, out, args.vin, pathlib.Path(args.extracted))
 
 
 if __name__ == "__main__":
