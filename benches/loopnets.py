@@ -5,10 +5,11 @@ with DC fixtures that give the switched-capacitor nodes an operating point. Wiri
 the extraction of integrator1 where the netlist holds one.
 """
 import pathlib
-import re
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, str(ROOT))
+from tools.netlist import NetlistError, number, subckt  # noqa: E402
 
 # integrator nets that the OTA cell reaches, by the OTA's port names
 OTA_PORTS = {"SUMN": "INP", "SUMP": "INN", "OUTP": "OUTP", "OUTN": "OUTN", "CMC": "CMC", "CMREF": "CMREF",
@@ -18,34 +19,7 @@ DRIVEN = {"VDD", "VSS", "VREFP", "VREFN", "VCM", "VCMI", "INP", "INN", "DP", "DN
           "P1D", "P1DB", "P2", "P2B", "P2D", "P2DB"}
 
 
-class NetlistError(Exception):
-    """A netlist that the networks can't be built from."""
-
-
-def subckt(text, name):
-    """Ports and body lines of subcircuit `name` in a netlist, with continuation lines joined."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            body = []
-            for inner in lines[index + 1:]:
-                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
-                    return [word for word in words[2:] if "=" not in word], body
-                body.append(inner)
-            raise NetlistError(f"subcircuit {name} has no .ends")
-    raise NetlistError(f"no subcircuit {name}")
-
-
-def value(text):
-    """A SPICE number such as 1.5f, 2e-15 or 0.3fF, in SI units."""
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)f?", text.strip().lower())
-    if not match:
-        raise NetlistError(f"can't read the capacitance {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1)
-
-
-def net_capacitance(ports, body):
+def net_capacitance(body):
     """Total capacitance of plain capacitor elements on each net of a subcircuit body."""
     totals = {}
     for line in body:
@@ -54,7 +28,7 @@ def net_capacitance(ports, body):
             continue
         if len(words) < 4:
             raise NetlistError(f"can't read the capacitor line {line!r}")
-        farads = value(words[3])
+        farads = number(words[3])
         for net in words[1:3]:
             totals[net.upper()] = totals.get(net.upper(), 0.0) + farads
     return totals
@@ -68,9 +42,9 @@ def wiring(netlist_text):
     netlist has no capacitor elements and gives no wiring.
     """
     ports, body = subckt(netlist_text, "integrator1")
-    ota_ports, ota_body = subckt(netlist_text, "ota")
-    outer = net_capacitance(ports, body)
-    inner = net_capacitance(ota_ports, ota_body)
+    _, ota_body = subckt(netlist_text, "ota")
+    outer = net_capacitance(body)
+    inner = net_capacitance(ota_body)
     schematic_nets = set(word.upper() for word in ports) | {"SUMP", "SUMN", "CMC", "CMREF", "LEFTP", "LEFTN",
                                                             "RIGHTP", "RIGHTN"}
     result = {}
@@ -125,6 +99,7 @@ def load_network(cell, name):
 def networks(netlist_text):
     """Text of the three networks and the wiring figures that went into them."""
     caps = wiring(netlist_text)
+    # integrator2 is not drawn yet, so its network takes integrator1's wiring as the nearest estimate
     text = "\n\n".join([loop_network("integrator1", "loopnet1", caps), load_network("integrator2", "cs2load"),
                         loop_network("integrator2", "loopnet2", caps)])
     return text + "\n", caps

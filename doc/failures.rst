@@ -26,8 +26,8 @@ Integration window short at ss_hot
    complement pair to within 40 ps; and the DAC logic takes P2 with a held fall of its own. The clocks
    bench (one run at each corner, before the comparator's unused port was removed) then gave windows of
    9.594 ns at tt, 9.325 ns at ss_hot, 9.553 ns at ss_cold and 9.743 ns at ff_cold, with 0.315 ns of
-   non-overlap and 0.221 ns from early to late phase at ff_cold. The window, the non-overlap and the plan's other timing
-   bounds are now rows of the project's configuration on the clocks bench.
+   non-overlap and 0.221 ns from early to late phase at ff_cold. The window, the non-overlap and the plan's
+   other timing bounds are now rows of the project's configuration on the clocks bench.
    The first run of those rows voided at ss_hot: the final-value measures asked for the last time point of the
    run (1.3 us), which ngspice's ``find ... at`` rejects as out of interval. They now read at 1.299 us.
 

@@ -9,22 +9,16 @@ left out. Every wiring capacitor is kept as extracted.
 """
 import argparse
 import pathlib
-import re
 import sys
 
-SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from tools.netlist import NetlistError, number  # noqa: E402
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
 
 
-class MergeError(Exception):
-    """A line that the merge can't read."""
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([afpnum]?)", text.strip().lower())
-    if not match:
-        raise MergeError(f"can't read the number {text!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1)
+class MergeError(NetlistError):
+    """A netlist that the merge can't read."""
 
 
 def merge(text):
@@ -84,7 +78,7 @@ def main():
         text = path.read_text()
         try:
             merged = merge(text)
-        except MergeError as error:
+        except NetlistError as error:
             sys.exit(f"{path}: {error}")
         header = f"* {path.name} with the fingers of each device merged by layout/merge.py\n"
         (folder / path.name).write_text(header + merged)

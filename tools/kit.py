@@ -3,6 +3,8 @@ import importlib.util
 import os
 import pathlib
 
+from trim.tester import write_spiceinit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
@@ -42,3 +44,16 @@ def modulator_bench():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def whole_folder(folder, header_text, extracted):
+    """A run folder for the whole-circuit bench: the kit's models, the header and the netlist of whole_netlist.
+
+    Returns the header's and the netlist's paths and the names of the extracted cells."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True)
+    write_spiceinit(folder)
+    (folder / "header.spice").write_text(header_text)
+    text, views = whole_netlist(extracted)
+    (folder / "cells.spice").write_text(text)
+    return folder / "header.spice", folder / "cells.spice", views

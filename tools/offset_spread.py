@@ -15,23 +15,18 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import MeasureError  # noqa: E402
-from tools.kit import header, modulator_bench, whole_netlist  # noqa: E402
-from trim.tester import write_spiceinit  # noqa: E402
+from tools.kit import header, modulator_bench, whole_folder  # noqa: E402
 
 FULL_SCALE_MV = 1000.0
 
 
 def one(seed, folder, extracted):
     folder = pathlib.Path(folder) / f"seed{seed}"
-    folder.mkdir(parents=True)
-    write_spiceinit(folder)
-    (folder / "header.spice").write_text(header("tt", seed=seed))
-    text, views = whole_netlist(extracted)
-    (folder / "cells.spice").write_text(text)
+    header_path, netlist_path, views = whole_folder(folder, header("tt", seed=seed), extracted)
     row = {"seed": seed, "extracted": " ".join(views) or "none"}
     modulator = modulator_bench()
     try:
-        figures = modulator.run(folder / "header.spice", folder / "cells.spice", folder, 3.3, 0.0)
+        figures = modulator.run(header_path, netlist_path, folder, 3.3, 0.0)
     except (modulator.BenchError, MeasureError) as error:
         return row | {"code": "", "density": "", "density_error": "", "offset_mv": "", "note": str(error)}
     offset = (2 * figures["density"] - 1) * FULL_SCALE_MV

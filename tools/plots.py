@@ -18,9 +18,9 @@ import numpy  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import read_wrdata, rising_edges  # noqa: E402
-from tools.kit import cells, header, modulator_bench, whole_netlist  # noqa: E402
+from tools.kit import cells, header, modulator_bench, whole_folder  # noqa: E402
 from trim import trim  # noqa: E402
-from trim.tester import NgspiceTester, write_spiceinit  # noqa: E402
+from trim.tester import NgspiceTester  # noqa: E402
 
 PAIRINGS = {"tt, typical rppd": ("tt", "typ"), "ff, wcs rppd": ("ff", "wcs"), "ss, bcs rppd": ("ss", "bcs")}
 WAVE_CYCLES = 40
@@ -52,17 +52,13 @@ def trim_codes(work, out):
 def loop_waves(work, out, vin, extracted):
     bench = modulator_bench()
     folder = work / "waves"
-    folder.mkdir()
-    write_spiceinit(folder)
-    (folder / "header.spice").write_text(header())
-    text, views = whole_netlist(extracted)
+    header_path, netlist_path, views = whole_folder(folder, header(), extracted)
     if not views:
         raise SystemExit(f"{extracted}: no extracted cell; run make extract")
-    (folder / "cells.spice").write_text(text)
-    code = trim(NgspiceTester(folder / "header.spice", folder / "cells.spice", folder / "trim")).code
+    code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
     stop = bench.COUNT_START + WAVE_CYCLES * bench.PERIOD
     saves = {"waves.txt": "v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
-    bench.simulate(bench.write_deck(folder, folder / "header.spice", folder / "cells.spice", 3.3, vin, code, stop, saves))
+    bench.simulate(bench.write_deck(folder, header_path, netlist_path, 3.3, vin, code, stop, saves))
     time, (clock, dout, v1p, v1n, v2p, v2n) = read_wrdata(folder / "waves.txt", 6)
     keep = time >= bench.COUNT_START
     time_ns = (time - bench.COUNT_START) * 1e9

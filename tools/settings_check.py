@@ -17,8 +17,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, MeasureError  # noqa: E402
-from tools.kit import header, modulator_bench, whole_netlist  # noqa: E402
-from trim.tester import write_spiceinit  # noqa: E402
+from tools.kit import header, modulator_bench, whole_folder  # noqa: E402
 
 LIMITS = ROOT / "signoff/ocadelta.limits.toml"
 TYPICAL = "typ"
@@ -36,17 +35,13 @@ def corners():
 
 def one(corner, setting, arguments, folder, extracted, vin):
     folder = pathlib.Path(folder) / f"{corner}_{setting}"
-    folder.mkdir(parents=True)
-    write_spiceinit(folder)
-    (folder / "header.spice").write_text(header(**arguments))
-    text, views = whole_netlist(extracted)
-    (folder / "cells.spice").write_text(text)
+    header_path, netlist_path, views = whole_folder(folder, header(**arguments), extracted)
     modulator = modulator_bench()
     options = {"fast": modulator.FAST, "reference": modulator.REFERENCE}[setting]
     row = {"corner": corner, "setting": setting, "options": options, "extracted": " ".join(views) or "none"}
     start = time.monotonic()
     try:
-        figures = modulator.run(folder / "header.spice", folder / "cells.spice", folder, arguments["vdd"], vin,
+        figures = modulator.run(header_path, netlist_path, folder, arguments["vdd"], vin,
                                 options=options)
     except (modulator.BenchError, MeasureError) as error:
         return row | {"code": "", "density": "", "seconds": "", "note": str(error)}
