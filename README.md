@@ -32,7 +32,9 @@ V, 27 C), ss_hot (3.0 V, 125 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 
 slow corners and bcs at the fast one. The worst corner is given. `signoff run signoff/integrator1.toml` ended
 SIGNOFF PASS, `signoff run signoff/ocadelta.toml` SIGNOFF OPEN: every row with a figure below is met, both
 planted faults were caught, and the rows not measured yet are the ones that failed, each on the pending list.
-The 45 pytest tests passed.
+The 45 pytest tests passed. A later run of `.ci/run` on commit 7ab34e2, in a fresh clone with nothing beside
+it (so sign-off had no lock to compare), took 1586 s, passed 64 pytest tests and gave the same table of
+figures.
 
 The Source column says what was simulated. "Extracted" means that the bench held integrator1 as Magic's
 capacitance-only extraction of the drawn cell (with each device's fingers merged back into one instance,
@@ -145,11 +147,11 @@ of 0.25 pF MIM units inside a ring of shorted dummies. Ports are labelled on met
 
 signoff/integrator1.toml runs DRC (the kit's KLayout deck), LVS (Magic and Netgen) and capacitance-only
 extraction on the drawn cells, with the OTA's DC gain on its extraction alone as its one row (61.5 dB at
-ss_cold, the worst of the four corners, with an ideal 10 uA bias), and a planted fault: the via stack from the positive summing line to the
-OTA's input left out of the script, which LVS of integrator1 catches. In the run above it ended SIGNOFF PASS.
-The extraction adds 28.6 fF on SUMP, 31.0 fF on SUMN, 42.7 fF on OUTP and 41.8 fF on OUTN outside the OTA
-cell; the OTA bench takes these from the extraction at run time (benches/loopnets.py). The layout PNG is
-rendered from the GDS by KLayout (`make plots`).
+ss_cold, the worst of the four corners, with an ideal 10 uA bias), and a planted fault: the via stack from the
+positive summing line to the OTA's input left out of the script, which LVS of integrator1 catches. In the run
+above it ended SIGNOFF PASS. The extraction adds 28.6 fF on SUMP, 31.0 fF on SUMN, 42.7 fF on OUTP and 41.8 fF
+on OUTN outside the OTA cell; the OTA bench takes these from the extraction at run time (benches/loopnets.py).
+The layout PNG is rendered from the GDS by KLayout (`make plots`).
 
 ## Pins
 
