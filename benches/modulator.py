@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Whole-modulator bench: trim the bias at 27 C, then run ocadelta from a supply ramp with a DC input."""
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -12,6 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, density, ideal_density, read_wrdata, sample_bits  # noqa: E402
 from measure.wake import cycle_means, running_mean, settled_after  # noqa: E402
+from model import loop  # noqa: E402
+from model.parameters import ParameterError, measure  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester, trim_sources  # noqa: E402
 
@@ -158,16 +161,41 @@ def run(header, netlist, folder, vdd, vin, options=FAST):
     return figures
 
 
+def model_density(header, netlist, folder, temp, vin):
+    """The model at this corner from rest with the same DC input, weighed over the transistors' cycles."""
+    try:
+        parameters, figures = measure(header, netlist, folder / "model", temp)
+        image = loop.compile_model(folder / "model")
+        # the transistors' clock starts at CLOCK_START, and their count at the first edge after COUNT_START
+        lead = int((COUNT_START - CLOCK_START) / PERIOD) + 1
+        bits, peaks = loop.run(image, parameters, folder / "model" / "record.txt", level=vin,
+                               samples=lead + WARMUP + CYCLES)
+    except (ParameterError, loop.ModelError) as error:
+        raise BenchError(f"model: {error}") from None
+    figures["model_density"] = density((bits[lead:] + 1) / 2)
+    figures.update({f"model_{name}": value for name, value in peaks.items()})
+    return figures
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vin = float(os.environ.get("SIGNOFF_VIN_DC", "0"))
-    try:
-        figures = run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                      float(os.environ["SIGNOFF_VDD"]), vin)
-    except BenchError as error:
-        sys.exit(str(error))
+
+    # the model's block decks run beside the whole circuit, each on one thread
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        model = pool.submit(model_density, header, netlist, folder, float(os.environ["SIGNOFF_TEMP"]), vin)
+        circuit = pool.submit(run, header, netlist, folder, float(os.environ["SIGNOFF_VDD"]), vin)
+        try:
+            figures, model_figures = circuit.result(), model.result()
+        except BenchError as error:
+            sys.exit(str(error))
+
     for name, value in figures.items():
         print(f"{name} = {value}" if name == "code" else f"{name} = {value:.4f}")
+    for name, value in model_figures.items():
+        print(f"{name} = {value}" if name == "model_code" else f"{name} = {value:.6g}")
+    print(f"density_diff = {abs(model_figures['model_density'] - figures['density']):.4f}")
 
 
 if __name__ == "__main__":

@@ -2,17 +2,21 @@ Output range of OTA1 and OTA2 in their integrators, integrator1 driving integrat
 
 * cycle plan
 * Cycle k starts with phase 1 at tc + k*tper. The DAC is held off for 8 cycles while the bias starts and then
-* runs against an equal input (x = y = -1, +1, ...) until nwarm. Two setup cycles with y = -1 (x = -0.4 FS,
-* then +FS) take v1 to 1.3 V and v2 to 1.15 V. From k2, y = +1 with x = +FS holds v1, so v2 climbs by
-* 0.5*1.3 - 0.5 = 0.15 V a cycle. From k1, y = -1 with x = -0.8 FS adds 0.1 V a cycle to v1. Each ramp ends
+* runs against an equal input (x = y = -1, +1, ...) until nwarm. Two setup cycles with y = -1 (x = xs, then
+* +FS) take v1 to v1hold, 1.3 V with a2 = b2 = 0.5. From k2, y = +1 with x = +FS holds v1, so v2 climbs by
+* a2*v1hold - b2 = 0.15 V a cycle. From k1, y = -1 with x = -0.8 FS adds 0.1 V a cycle to v1. Each ramp ends
 * near the point where the ideal output would reach the rails. We ramp in one direction only, because both
 * integrators are fully differential and symmetric.
 * The integrators run open loop here and add up their own offsets. With the DAC off through the warm-up,
 * v2 had drifted to -0.37 V by the setup at ss_hot, and x = y keeps that drift near 0.1 V. The hold of v1
 * follows integrator1's accuracy (1.27 V instead of 1.3 V at ss_hot), so the ideal v2 step uses the
 * measured v1, and the v2 ramp is long enough for 0.12 V steps from 0.85 V.
+* integrator2's coefficients as drawn, Cs2/Cint2 and Cd2/Cint2
+.param a2c=0.5 b2c=0.5
+.param v1hold='(0.15 + b2c)/a2c' xs='2*(v1hold - 1) - 1'
+.csparam a2c={a2c} b2c={b2c} v1hold={v1hold}
 .param tc=150n tper=20.8333n nwarm=28
-.param k2='nwarm + 2' n2='floor((vdd - 0.85)/0.12)' n1='floor((vdd - 1.3)/0.1 + 0.5)'
+.param k2='nwarm + 2' n2='floor((vdd - 0.85)/0.12)' n1='floor((vdd - v1hold)/0.1 + 0.5)'
 .param k1='k2 + n2' kend='k1 + n1'
 * y and the DAC change 3 ns into phase 1, x halfway through the phase 2 ahead of its sample
 .func ty(k) 'tc + k*tper + 3n'
@@ -62,12 +66,12 @@ XDAC y yb p2 dp dpb dn dnb vdd 0 daclogic
 
 * input, 50 ohm and 0.15 ns edges
 VINW inp_w 0 pulse(0 1.0 {tx(9)} 0.15n 0.15n {tper - 0.15n} {2*tper} {(nwarm - 8)/2})
-VINP inp_s inp_w pwl(0 1.5 {tx(8)} 1.5 {tx(8)+0.15n} 1.0 {tx(nwarm)} 1.0 {tx(nwarm)+0.15n} 1.3
-+ {tx(nwarm+1)} 1.3 {tx(nwarm+1)+0.15n} 2.0 {tx(k1)} 2.0 {tx(k1)+0.15n} 1.1)
+VINP inp_s inp_w pwl(0 1.5 {tx(8)} 1.5 {tx(8)+0.15n} 1.0 {tx(nwarm)} 1.0 {tx(nwarm)+0.15n} {1.5 + xs/2}
++ {tx(nwarm+1)} {1.5 + xs/2} {tx(nwarm+1)+0.15n} 2.0 {tx(k1)} 2.0 {tx(k1)+0.15n} 1.1)
 RINP inp_s inp 50
 VINNW inn_w 0 pulse(0 -1.0 {tx(9)} 0.15n 0.15n {tper - 0.15n} {2*tper} {(nwarm - 8)/2})
-VINN inn_s inn_w pwl(0 1.5 {tx(8)} 1.5 {tx(8)+0.15n} 2.0 {tx(nwarm)} 2.0 {tx(nwarm)+0.15n} 1.7
-+ {tx(nwarm+1)} 1.7 {tx(nwarm+1)+0.15n} 1.0 {tx(k1)} 1.0 {tx(k1)+0.15n} 1.9)
+VINN inn_s inn_w pwl(0 1.5 {tx(8)} 1.5 {tx(8)+0.15n} 2.0 {tx(nwarm)} 2.0 {tx(nwarm)+0.15n} {1.5 - xs/2}
++ {tx(nwarm+1)} {1.5 - xs/2} {tx(nwarm+1)+0.15n} 1.0 {tx(k1)} 1.0 {tx(k1)+0.15n} 1.9)
 RINN inn_s inn 50
 
 * the two integrators and the comparator that loads integrator2
@@ -104,7 +108,8 @@ CWVC vcmi 0 50f
 * At ss_hot, reltol 1e-3 with KLU gave the ramp steps of reltol 1e-4 within 0.15 mV in 35 % of the time, and
 * a 0.2 ns step limit gave the samples of a 50 ps one within 0.2 mV.
 .option reltol=1e-3 klu
-.tran 0.2n {tc + kend*tper}
+* one cycle beyond the plan, so that a plan rounded the other way in the control section still fits
+.tran 0.2n {tc + (kend + 1)*tper}
 
 .control
 set num_threads=1
@@ -118,7 +123,7 @@ let tc = 150e-9
 let tper = 20.8333e-9
 let k2 = 30
 let n2 = floor((vdd_end - 0.85) / 0.12)
-let n1 = floor((vdd_end - 1.3) / 0.1 + 0.5)
+let n1 = floor((vdd_end - v1hold) / 0.1 + 0.5)
 let k1 = k2 + n2
 let kend = k1 + n1
 
@@ -159,7 +164,7 @@ let ideal = vector(kend) * 0 + 1
 let step = vector(kend) * 0
 let k = k2
 while k < k1
-  let ideal[k] = 0.5 * v1h[k] - 0.5
+  let ideal[k] = a2c * v1h[k] - b2c
   let step[k] = v2e[k] - v2e[k - 1]
   let level[k] = v2e[k] / 2
   let k = k + 1
@@ -234,7 +239,7 @@ while c < 4
   end
   let c = c + 1
 end
-* The v2 ramp is only valid with v1 held near 1.3 V, where its ideal step is near 0.15 V.
+* The v2 ramp is only valid with v1 held near v1hold, where its ideal step is near 0.15 V.
 if hold_ok = 0
   let result[0] = -1
   let result[1] = -1

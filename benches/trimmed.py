@@ -26,18 +26,17 @@ def absolute_includes(text, folders):
     return re.sub(r"""(?im)^(\.include)\s+['"]?([^'"\s]+)['"]?""", place, text)
 
 
-def run(deck, files=None):
-    """Trim the bias, then run `deck` at the corner with that code; `files` are written to the run folder first."""
+class DeckError(Exception):
+    """A deck that did not run to its end."""
+
+
+def simulate(deck, folder, header, netlist, code, files=None):
+    """Run `deck` in `folder` with trim code `code`; `files` are written there first. Returns the log."""
     deck = pathlib.Path(deck).resolve()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
-
-    try:
-        code = trim(NgspiceTester(header, netlist, folder / "trim")).code
-    except TrimError as error:
-        sys.exit(f"trim failed: {error}")
 
     title, *body = deck.read_text().split("\n")
     body = [line for line in body if line.strip().lower() != ".end"]
@@ -47,10 +46,29 @@ def run(deck, files=None):
     path = folder / deck.name
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    print(done.stdout + done.stderr)
+    log = done.stdout + done.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    if done.returncode or re.search(r"(?m)^Error", log):
+        raise DeckError(f"ngspice failed on {path}")
+    return log
+
+
+def run(deck, files=None):
+    """Trim the bias, then run `deck` at the corner with that code; `files` are written to the run folder first."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
+    try:
+        code = trim(NgspiceTester(header, netlist, folder / "trim")).code
+    except TrimError as error:
+        sys.exit(f"trim failed: {error}")
+
+    try:
+        log = simulate(deck, folder, header, netlist, code, files)
+    except DeckError as error:
+        print((folder / (pathlib.Path(deck).stem + ".log")).read_text())
+        sys.exit(str(error))
+    print(log)
     print(f"code = {code}")
-    if done.returncode or re.search(r"(?m)^Error", done.stdout + done.stderr):
-        sys.exit(f"ngspice failed on {path}")
 
 
 def main():

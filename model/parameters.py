@@ -1,0 +1,146 @@
+"""The model's parameters from short block simulations at the corner being judged.
+
+Every bench that runs the model calls `measure()` with its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
+its own run folder, so no two benches share a result.
+"""
+import math
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import loopnets  # noqa: E402
+import trimmed  # noqa: E402
+from tools.netlist import NetlistError, number, subckt  # noqa: E402
+from trim import TrimError, trim  # noqa: E402
+from trim.tester import NgspiceTester  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+# each capacitor role: cell and the nets of its units on the positive side (the negative side is equal)
+ROLES = {"cs1": ("integrator1", {"RIGHTP", "LEFTP"}), "cint1": ("integrator1", {"SUMP", "OUTP"}),
+         "cs2": ("integrator2", {"RIGHTP", "LEFTP"}), "cd2": ("integrator2", {"RIGHTP", "DACP"}),
+         "cint2": ("integrator2", {"SUMP", "OUTP"})}
+
+
+class ParameterError(Exception):
+    """A block simulation failed or printed no figure that a parameter needs."""
+
+
+def figure(log, name):
+    """The last value printed as `name = number` in an ngspice log."""
+    found = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+    if not found:
+        raise ParameterError(f"no {name} in the block simulation")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ParameterError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} is not finite")
+    return value
+
+
+def capacitors(netlist_text):
+    """The units (w, l) of each capacitor role, read from the integrators in the netlist."""
+    units = {}
+    for role, (cell, nets) in ROLES.items():
+        _, body = subckt(netlist_text, cell)
+        found = []
+        for line in body:
+            words = line.split()
+            if len(words) > 3 and words[3].lower() == "cap_cmim" and {words[1].upper(), words[2].upper()} == nets:
+                sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+                found.append((number(sizes["w"]), number(sizes["l"])))
+        if not found:
+            raise ParameterError(f"{cell} has no cap_cmim between {' and '.join(sorted(nets))}")
+        units[role] = found
+    return units
+
+
+def capacitor_deck(units):
+    """Each role's units on a 1 V AC source of its own, so the AC current gives the role's capacitance."""
+    lines = []
+    for role, found in units.items():
+        lines.append(f"VC_{role} node_{role} 0 dc 0 ac 1")
+        lines += [f"XC_{role}_{index} node_{role} 0 cap_cmim w={w:.4g} l={l:.4g}" for index, (w, l) in enumerate(found)]
+    return "\n".join(lines) + "\n"
+
+
+def measure(header, netlist, folder, temp):
+    """Trim, run the block decks, and return the model's parameters and the figures behind them."""
+    folder = pathlib.Path(folder)
+    netlist_text = pathlib.Path(netlist).read_text()
+    try:
+        code = trim(NgspiceTester(header, netlist, folder / "trim")).code
+        networks, _ = loopnets.networks(netlist_text)
+        units = capacitors(netlist_text)
+    except (TrimError, NetlistError, loopnets.NetlistError) as error:
+        raise ParameterError(str(error)) from None
+
+    def run(deck, files=None):
+        try:
+            return trimmed.simulate(ROOT / "benches" / deck, folder / pathlib.Path(deck).stem, header, netlist,
+                                    code, files)
+        except trimmed.DeckError as error:
+            raise ParameterError(str(error)) from None
+
+    noise = run("noise.sp", {"loopnets.spice": networks, "capacitors.spice": capacitor_deck(units)})
+    ota = run("ota.sp", {"loopnets.spice": networks})
+    settling = run("settling.sp")
+    ranges = run("range.sp")
+    threshold = run("threshold.sp")
+
+    # capacitor ratios
+    caps = {role: figure(noise, f"cap_{role}_ff") * 1e-15 for role in ROLES}
+    a1 = caps["cs1"] / caps["cint1"]
+    a2 = caps["cs2"] / caps["cint2"]
+    b2 = caps["cd2"] / caps["cint2"]
+
+    # integrating-phase DC gain of each OTA
+    gain1_db, gain2_db = figure(ota, "gain_db_12"), figure(ota, "gain_db_22")
+    gain1, gain2 = 10 ** (gain1_db / 20), 10 ** (gain2_db / 20)
+
+    # what each phase 2 leaves unsettled: integrator1's residual at the phase edge in the settling bench, and
+    # integrator2's first step in the range bench against ideal, less the gain error of the DC gain above
+    settle1 = -figure(settling, "residual_p2_mv") * 1e-3 / figure(settling, "step_p2_v")
+    settle2 = 1 - figure(ranges, "ratio2_start") * (1 + (1 + a2 + b2) / gain2)
+
+    # output range a side, clipping the differential output at twice that
+    clip1, clip2 = 2 * figure(ranges, "range1_v"), 2 * figure(ranges, "range2_v")
+
+    # comparator, in volts at its input; a negative hysteresis is a memory of the last decision that favours
+    # the other one
+    offset = figure(threshold, "comparator_offset_mv") * 1e-3
+    hysteresis = figure(threshold, "comparator_hysteresis_mv") * 1e-3
+
+    # kT/C on both sides in both phases, and each OTA's phase 2 output noise, referred to the integrator inputs
+    kelvin = temp + 273.15
+    onoise1, onoise2 = figure(noise, "onoise1_uv") * 1e-6, figure(noise, "onoise2_uv") * 1e-6
+    ktc1 = 4 * BOLTZMANN * kelvin / caps["cs1"]
+    ktc2 = a2 ** 2 * 4 * BOLTZMANN * kelvin / caps["cs2"] + b2 ** 2 * 4 * BOLTZMANN * kelvin / caps["cd2"]
+    noise1 = math.sqrt(ktc1 + (onoise1 / a1) ** 2)
+    noise2 = math.sqrt(ktc2 + onoise2 ** 2)
+
+    parameters = {"vref": 1.0, "a1": a1, "a2": a2, "b2": b2, "gain1": gain1, "gain2": gain2, "settle1": settle1,
+                  "settle2": settle2, "clip1": clip1, "clip2": clip2, "offset": offset, "hysteresis": hysteresis,
+                  "noise1": noise1, "noise2": noise2}
+    pole1 = (1 + 1 / gain1) / (1 + (1 + a1) / gain1)
+    pole2 = (1 + 1 / gain2) / (1 + (1 + a2 + b2) / gain2)
+    figures = {
+        "model_code": code, "model_a1": a1, "model_a2": a2, "model_b2": b2, "model_dac_ratio": b2 / (a1 * a2),
+        "model_gain1_db": gain1_db, "model_gain2_db": gain2_db,
+        "model_leak1_pct": (1 - pole1) * 100, "model_leak2_pct": (1 - pole2) * 100,
+        "model_settle1_pct": settle1 * 100, "model_settle2_pct": settle2 * 100,
+        "model_clip1_v": clip1, "model_clip2_v": clip2,
+        "model_offset_mv": offset * 1e3, "model_hysteresis_mv": hysteresis * 1e3,
+        "model_noise1_uv": noise1 * 1e6, "model_noise2_uv": noise2 * 1e6,
+        "model_ktc1_uv": math.sqrt(ktc1) * 1e6, "model_onoise1_uv": onoise1 * 1e6,
+        "model_onoise2_uv": onoise2 * 1e6,
+        "model_step1_ratio": figure(ranges, "ratio1_start"),
+        "model_ibias_ota1_ua": figure(noise, "ibias_ota1_ua"), "model_ibias_ota2_ua": figure(noise, "ibias_ota2_ua"),
+        "model_v1_cm_v": figure(noise, "v1_cm_v"), "model_v2_cm_v": figure(noise, "v2_cm_v"),
+    }
+    return parameters, figures
