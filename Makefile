@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 
-.PHONY: setup test pytest signoff modulator tables trim-spread offset-spread settings-check plots layout extract clean
+.PHONY: setup test pytest signoff modulator sndr logic flow tables trim-spread offset-spread settings-check plots layout extract clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,6 +20,17 @@ signoff:
 # whole modulator at typical with a DC input (VIN of full scale)
 modulator: extract
 	signoff sim signoff/ocadelta.toml modulator --corner tt --at vin_dc=$(VIN)
+
+# the model's SNDR over input level at ss_hot, with its parameters from the block decks there
+sndr: extract
+	signoff sim signoff/ocadelta.toml sndr --corner ss_hot
+
+# the decimator's testbench and reset test in Icarus, and the decimator through the stock flow
+logic:
+	signoff sim signoff/ocadelta.toml logic
+
+flow:
+	signoff sim signoff/ocadelta.toml flow
 
 tables:
 	$(PYTHON) tools/gmid.py --out doc/gmid

@@ -12,7 +12,7 @@ Output range of OTA1 and OTA2 in their integrators, integrator1 driving integrat
 * follows integrator1's accuracy (1.27 V instead of 1.3 V at ss_hot), so the ideal v2 step uses the
 * measured v1, and the v2 ramp is long enough for 0.12 V steps from 0.85 V.
 * integrator2's coefficients as drawn, Cs2/Cint2 and Cd2/Cint2
-.param a2c=0.5 b2c=0.5
+.param a2c=0.5 b2c=0.5625
 .param v1hold='(0.15 + b2c)/a2c' xs='2*(v1hold - 1) - 1'
 .csparam a2c={a2c} b2c={b2c} v1hold={v1hold}
 .param tc=150n tper=20.8333n nwarm=28

@@ -31,11 +31,11 @@ XSSUP2 RIGHTP SUMP P2 P2B VDD VSS tgate
 XSSUN1 RIGHTN SUMN P2 P2B VDD VSS tgate
 XSSUN2 RIGHTN SUMN P2 P2B VDD VSS tgate
 
-* Cs2 and Cd2, 0.25 pF each
+* Cs2 0.25 pF and Cd2 0.281 pF, for b2/(a1 a2) = 2.25
 XCSP RIGHTP LEFTP cap_cmim w=12.9u l=12.9u
 XCSN RIGHTN LEFTN cap_cmim w=12.9u l=12.9u
-XCDP RIGHTP DACP cap_cmim w=12.9u l=12.9u
-XCDN RIGHTN DACN cap_cmim w=12.9u l=12.9u
+XCDP RIGHTP DACP cap_cmim w=13.68u l=13.68u
+XCDN RIGHTN DACN cap_cmim w=13.68u l=13.68u
 
 * Cint2, two 0.25 pF units
 XCIP1 SUMP OUTP cap_cmim w=12.9u l=12.9u

@@ -74,18 +74,19 @@ model) added R15 to R18. Nothing in this table eases a limit of the specificatio
    * - R11
      - Sampled OTA noise was above the claim.
      - minor
-     - Budget from (16/3) kT nf / (beta C_L).
-     - sndr bench, not built yet (pending)
+     - The model takes each OTA's phase-2 output noise from a .noise run of its integrator network, beside
+       kT/C on both sides in both phases.
+     - sndr bench, quiet_noise_dbfs against noise_dbfs and the model_noise figures
    * - R12
      - The best SQNR needs b2/(a1 a2) free, which only a separate DAC capacitor gives.
      - minor
      - Cd2 makes the ratio free; the 56 dB row is expected to stay about 4 dB out of reach.
-     - sndr bench, not built yet (pending)
+     - sndr bench at ratios 2, 2.25 and 2.5 (SNDR record, Attempts)
    * - R13
      - v2 reaches 0.99 V a side at -1.5 dBFS, leaving 0.51 V for the cascodes at 3.0 V.
      - minor
      - The model clips v2 at OTA2's measured range.
-     - model, not built yet (pending)
+     - sndr bench: v2_peak_v and the clip counts at each level, with model_clip2_v from the range bench
    * - R14
      - Fault reruns were missing from the CI budget.
      - minor
@@ -119,9 +120,8 @@ model) added R15 to R18. Nothing in this table eases a limit of the specificatio
      - A sinc3 decimator by 24 has its output Nyquist frequency at the band edge and aliases 1.1 MHz onto
        0.9 MHz only 5 dB down.
      - serious
-     - The decimator is not built yet. Its description requires a decimation by 6 to 8 MS/s with the last
-       factor of 4 left to a sharper filter with droop correction, and passband and alias checks in its bench.
-     - logic bench, not built yet (pending)
+     - A third-order CIC decimates by 6 to 8 MS/s and a 15-tap FIR against its droop by 2 to 4 MS/s.
+     - logic bench: rejection_3m1_db and flatness_db
    * - R15
      - A halfband as the last decimation stage obeys H(f) + H(4 MHz - f) = 1, so the gain of 1.078 that
        corrects the CIC droop at 1 MHz leaks -0.078 at 3 MHz, and a 3.1 MHz tone lands on 0.9 MHz only
@@ -129,13 +129,14 @@ model) added R15 to R18. Nothing in this table eases a limit of the specificatio
      - serious
      - The divide-by-2 stage is an odd-length linear-phase FIR designed against the CIC response, not a
        halfband.
-     - logic bench, not built yet (pending)
+     - logic bench: rejection_3m1_db (at least 60 dB) and flatness_db (within 0.1 dB to 1 MHz)
    * - R16
      - 16-bit words with full scale at 2^15 wrap: all ones is exactly +32768, and a full-scale step
        overshoots to 1.10 to 1.15 of full scale.
      - serious
      - Full scale at 2^14 (the worst bit pattern reaches 1.40 of full scale).
-     - logic bench, not built yet (pending)
+     - logic bench: all ones, all zeros, both full-scale steps and the worst bit pattern, each failing on a
+       sign flip or a wrap
    * - R17
      - The loop drives v1 to 0.85 to 0.88 V a side at large inputs, but the settling bench kicked OTA1 in
        phase 1 with only 0.75 V a side, and v2 reaches 1.16 V a side at -1.5 dBFS.

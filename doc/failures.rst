@@ -244,3 +244,32 @@ gm/ID tables
 Empty pMOS sweep
    The first pMOS table was empty because the DC sweep ran from 0 to -2 V with a positive step. The step now takes
    the sign of the sweep.
+
+Model and its block decks
+-------------------------
+
+Noise analysis without an operating point
+   The first run of the noise deck at ss_hot solved its own operating point and stopped with "Too many
+   iterations without convergence", so no output noise came out, although an `op` of the same circuit just
+   before had converged with gmin stepping. The deck now allows 500 iterations and 20 gmin steps
+   (`.option itl1=500 gminsteps=20`), and the input probe of each OTA carries an AC value, which the noise
+   analysis needs for its input-referred figure.
+
+Threshold deck too slow for every bench
+   The comparator's threshold deck first ran 120 decisions with a 20 ps print step, which ngspice also took as
+   its largest time step; at ss_hot it ran for over four minutes. With a 0.1 ns step and 60 decisions over
+   +-1.5 mV it takes about a minute and gives the same thresholds (-0.2 and +0.2 mV at ss_hot), since the
+   comparator's own offset is zero without mismatch.
+
+Range deck rounding its cycle plan two ways
+   With Cd2 at 1.25 units (b2 = 0.625) the range deck holds v1 at 1.55 V, so its v1 ramp has (3.0 - 1.55)/0.1 +
+   0.5 = 15.0 cycles at 3.0 V. The .param line rounded that down to 14 and the control section to 15, which
+   then read past the end of the run and stopped on a division by zero. The run now ends one cycle after the
+   plan.
+
+Settling error read at a high level
+   The first parameter script took integrator1's settling error from the range bench's first v1 step, which
+   came to 2.8 % at ss_hot. That step is taken at the level where v1 is held for the v2 ramp (0.65 V a side),
+   where integrator1 is already compressing, and it moved to 6.4 % when the hold rose to 0.81 V a side for
+   a2 = 0.4. The script now takes the residual at the edge of phase 2 from the settling bench (0.024 % at
+   ss_hot), and prints the range bench's first step beside it as model_step1_ratio.
