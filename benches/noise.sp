@@ -59,7 +59,7 @@ VT22C c22o c22f 0
 .include "capacitors.spice"
 
 * The noise analysis solves its own operating point, which took more than the default iterations at ss_hot.
-.option itl1=500 gminsteps=20
+.option itl1=500
 
 .control
 set num_threads=1

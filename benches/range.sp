@@ -14,7 +14,7 @@ Output range of OTA1 and OTA2 in their integrators, integrator1 driving integrat
 * integrator2's coefficients as drawn, Cs2/Cint2 and Cd2/Cint2
 .param a2c=0.5 b2c=0.5625
 .param v1hold='(0.15 + b2c)/a2c' xs='2*(v1hold - 1) - 1'
-.csparam a2c={a2c} b2c={b2c} v1hold={v1hold}
+.csparam a2c={a2c} b2c={b2c} v1hold={v1hold} xs={xs}
 .param tc=150n tper=20.8333n nwarm=28
 .param k2='nwarm + 2' n2='floor((vdd - 0.85)/0.12)' n1='floor((vdd - v1hold)/0.1 + 0.5)'
 .param k1='k2 + n2' kend='k1 + n1'
@@ -287,6 +287,8 @@ let range1_above_step_mv = step[k] * 1e3
 let knee1 = k
 let ratio2_start = ratio[k2 + 1]
 let ratio1_start = ratio[k1 + 1]
+* integrator1's first setup step, x = xs against y = -1 from near zero, against a1 (xs + 1) with a1 = 0.5
+let ratio1_small = (v1e[k2 - 2] - v1e[k2 - 3]) / (0.5 * (xs + 1))
 
 * bias and common modes at the start of the v2 ramp, at each knee and at the end
 let t = tc + (k2 - 1) * tper
@@ -345,6 +347,7 @@ echo "range2_above_ideal_mv = $&range2_above_ideal_mv"
 echo "range2_above_step_mv = $&range2_above_step_mv"
 echo "ratio1_start = $&ratio1_start"
 echo "ratio2_start = $&ratio2_start"
+echo "ratio1_small = $&ratio1_small"
 echo "hold1_v = $&hold1_v"
 echo "ibias1_start_ua = $&ibias1_start_ua"
 echo "ibias1_ua = $&ibias1_ua"

@@ -251,9 +251,8 @@ Model and its block decks
 Noise analysis without an operating point
    The first run of the noise deck at ss_hot solved its own operating point and stopped with "Too many
    iterations without convergence", so no output noise came out, although an `op` of the same circuit just
-   before had converged with gmin stepping. The deck now allows 500 iterations and 20 gmin steps
-   (`.option itl1=500 gminsteps=20`), and the input probe of each OTA carries an AC value, which the noise
-   analysis needs for its input-referred figure.
+   before had converged with gmin stepping. The deck now allows 500 iterations (`.option itl1=500`), and the
+   input probe of each OTA carries an AC value, which the noise analysis needs for its input-referred figure.
 
 Threshold deck too slow for every bench
    The comparator's threshold deck first ran 120 decisions with a 20 ps print step, which ngspice also took as
@@ -268,8 +267,16 @@ Range deck rounding its cycle plan two ways
    plan.
 
 Settling error read at a high level
-   The first parameter script took integrator1's settling error from the range bench's first v1 step, which
-   came to 2.8 % at ss_hot. That step is taken at the level where v1 is held for the v2 ramp (0.65 V a side),
-   where integrator1 is already compressing, and it moved to 6.4 % when the hold rose to 0.81 V a side for
-   a2 = 0.4. The script now takes the residual at the edge of phase 2 from the settling bench (0.024 % at
-   ss_hot), and prints the range bench's first step beside it as model_step1_ratio.
+   The first parameter script took integrator1's settling error from the range bench's first v1 ramp step,
+   which came to 2.8 % at ss_hot. That step is taken at the level where v1 is held for the v2 ramp (0.65 V a
+   side), where integrator1 is already compressing, and it moved to 6.4 % when the hold rose to 0.81 V a side
+   for a2 = 0.4. The residual at the edge of phase 2 in the settling bench (0.024 % at ss_hot) was used next,
+   but the settling deck took 8 to 21 minutes a run in a loaded CI run and had to run in every bench that
+   uses the model. The range bench now also prints integrator1's first setup step from near zero against
+   ideal (ratio1_small), and the script takes the settling error from that.
+
+Noise deck without an operating point at tt
+   With `.option gminsteps=20` beside `itl1=500`, the noise deck's first operating point at tt went to NaN
+   and every analysis after it failed, although the same deck had run at ss_hot. The deck keeps only
+   `itl1=500`, with which it ran at all four corners (a run each, outside sign-off, on the headers of the
+   failed CI run).

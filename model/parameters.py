@@ -89,7 +89,6 @@ def measure(header, netlist, folder, temp):
 
     noise = run("noise.sp", {"loopnets.spice": networks, "capacitors.spice": capacitor_deck(units)})
     ota = run("ota.sp", {"loopnets.spice": networks})
-    settling = run("settling.sp")
     ranges = run("range.sp")
     threshold = run("threshold.sp")
 
@@ -103,9 +102,10 @@ def measure(header, netlist, folder, temp):
     gain1_db, gain2_db = figure(ota, "gain_db_12"), figure(ota, "gain_db_22")
     gain1, gain2 = 10 ** (gain1_db / 20), 10 ** (gain2_db / 20)
 
-    # what each phase 2 leaves unsettled: integrator1's residual at the phase edge in the settling bench, and
-    # integrator2's first step in the range bench against ideal, less the gain error of the DC gain above
-    settle1 = -figure(settling, "residual_p2_mv") * 1e-3 / figure(settling, "step_p2_v")
+    # What each phase 2 leaves unsettled comes from the range bench: integrator1's first setup step from near
+    # zero and integrator2's first ramp step (about 0.6 V a side), each against ideal, less the gain error of
+    # the DC gain above.
+    settle1 = 1 - figure(ranges, "ratio1_small") * (1 + (1 + a1) / gain1)
     settle2 = 1 - figure(ranges, "ratio2_start") * (1 + (1 + a2 + b2) / gain2)
 
     # output range a side, clipping the differential output at twice that
@@ -139,7 +139,6 @@ def measure(header, netlist, folder, temp):
         "model_noise1_uv": noise1 * 1e6, "model_noise2_uv": noise2 * 1e6,
         "model_ktc1_uv": math.sqrt(ktc1) * 1e6, "model_onoise1_uv": onoise1 * 1e6,
         "model_onoise2_uv": onoise2 * 1e6,
-        "model_step1_ratio": figure(ranges, "ratio1_start"),
         "model_ibias_ota1_ua": figure(noise, "ibias_ota1_ua"), "model_ibias_ota2_ua": figure(noise, "ibias_ota2_ua"),
         "model_v1_cm_v": figure(noise, "v1_cm_v"), "model_v2_cm_v": figure(noise, "v2_cm_v"),
     }

@@ -116,10 +116,12 @@ def settling_wave(work, out, extracted):
     time, (v1p, v1n, p2, dn) = read_wrdata(folder / "settling.txt", 4)
     v1 = v1p - v1n
 
-    # phase 2 of cycle 28, from the DAC switch closing, against the value at the end of the stretched phase
+    # phase 2 of cycle 28, from the DAC switch closing, against the value that the bench takes 0.5 ns ahead
+    # of the clock edge that ends the phase, stretched by 40 ns
+    cycle = 150e-9 + 28 * 20.8333e-9
     start = rising_edges(time, dn, 1.5)
-    start = start[start > 150e-9 + 28 * 20.8333e-9][0]
-    final = numpy.interp(start + 40e-9 + 10.4e-9 - 0.5e-9, time, v1)
+    start = start[start > cycle][0]
+    final = numpy.interp(cycle + 20.8333e-9 + 40e-9 - 0.5e-9, time, v1)
     keep = (time >= start) & (time <= start + 14e-9)
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
     axes.semilogy((time[keep] - start) * 1e9, numpy.maximum(abs(v1[keep] - final), 1e-6) * 1e3, linewidth=0.9)
