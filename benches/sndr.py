@@ -40,7 +40,10 @@ def sweep(image, parameters, folder, signal_bin, levels=LEVELS, seed=SEED):
 
 
 def best(results):
-    level, figures = peak([(level, figures) for level, figures, _ in results if figures is not None])
+    measured = [(level, figures) for level, figures, _ in results if figures is not None]
+    if not measured:
+        raise MeasureError("the loop overloaded at every level")
+    level, figures = peak(measured)
     peaks = next(peaks for each, _, peaks in results if each == level)
     return level, figures, peaks
 

@@ -280,3 +280,19 @@ Noise deck without an operating point at tt
    and every analysis after it failed, although the same deck had run at ss_hot. The deck keeps only
    `itl1=500`, with which it ran at all four corners (a run each, outside sign-off, on the headers of the
    failed CI run).
+
+Decimator
+---------
+
+Placement too dense to route cleanly
+   A first run of the stock flow at 55 % core utilisation left detailed-routing violations that the run at
+   40 % did not. The configuration keeps 40 % (87,461 um2 of core for 2871 cells).
+
+Routing on the platform's own tracks
+   With the platform's default tracks, pin access took 161 s and global routing 172 s, against 26 s and 42 s
+   with tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, which match the cells' grid. The
+   configuration makes those tracks (flow/tracks.tcl).
+
+Unknown reading of a known word in the reset test
+   Icarus 13 gave $isunknown({data, valid}) as unknown after reset even when every bit was 0 or 1, so the
+   reset test checks each output on its own.

@@ -108,8 +108,11 @@ def measure(header, netlist, folder, temp):
     settle1 = 1 - figure(ranges, "ratio1_small") * (1 + (1 + a1) / gain1)
     settle2 = 1 - figure(ranges, "ratio2_start") * (1 + (1 + a2 + b2) / gain2)
 
-    # output range a side, clipping the differential output at twice that
+    # output range a side, clipping the differential output at twice that; the range bench prints -1 where it
+    # finds no knee
     clip1, clip2 = 2 * figure(ranges, "range1_v"), 2 * figure(ranges, "range2_v")
+    if min(clip1, clip2) <= 0:
+        raise ParameterError(f"the range bench found no output range (range1_v {clip1 / 2}, range2_v {clip2 / 2})")
 
     # comparator, in volts at its input; a negative hysteresis is a memory of the last decision that favours
     # the other one
