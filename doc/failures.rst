@@ -281,6 +281,15 @@ Noise deck without an operating point at tt
    `itl1=500`, with which it ran at all four corners (a run each, outside sign-off, on the headers of the
    failed CI run).
 
+Model fault lost at one corner
+   In the CI run of commit 4286dad the OTA cascode bias fault raised integrator1's leak in the model to 0.23 to
+   0.28 % at tt, ss_cold and ff_cold, over the 0.0887 % row, but at ss_hot OTA1 could no longer hold v1 for
+   the range bench's v2 ramp, so the bench printed -1 for OTA2's range and the model clipped at a negative
+   level and overloaded at every input. That run gave no value, so sign-off did not count the fault as caught.
+   The parameter script now stops with a clear error when the range bench finds no knee, and the leak row is
+   judged at ss_cold, where OTA1's gain and so the leak are worst on the clean design. The run of 0e99e1b
+   caught the fault there with a leak of 0.28 %.
+
 Decimator
 ---------
 

@@ -4,8 +4,10 @@ SNDR of the loop
 The specification asks for a peak SNDR of at least 56 dB in the 1 MHz band relative to full scale, kT/C and
 OTA noise included, judged on the model. The loop it describes (second order, 1 bit, 48 MS/s, OSR 24, no
 feedforward and no resonator) peaks near 50 dB even with ideal parts. The row is therefore out of reach for
-this loop. It stays printed as unmet with its best figure, 51.1 dB at ss_hot, and the limit is not eased.
-This record gives the analysis and the three attempts to reach it.
+this loop. It stays printed as unmet with its figure, and the limit is not eased. With the design as kept,
+the model peaks at 50.83 dB at tt, the worst corner, and at 50.84, 51.17 and 50.98 dB at ss_hot, ss_cold and
+ff_cold (sndr bench in the CI run of commit 0e99e1b). This record gives the analysis and the three attempts
+to reach the limit.
 
 Measurement
 -----------
@@ -74,7 +76,11 @@ gains no more. Attempt 3 sits between, at 2.25, and gave the highest peak and th
 0.37 dB above run 0. Its lead over attempts 1 and 2 is within the scatter of the spread, so none of the
 ratios is clearly better, and all leave the row about 5 dB short.
 
-The design keeps attempt 3: Cd2 is 0.281 pF, b2/(a1 a2) = 2.25. The comparator's offset and hysteresis
+The design keeps attempt 3: Cd2 is 0.281 pF, b2/(a1 a2) = 2.25. The attempts ran with the parameter script
+of their commit, which took integrator1's settling error from the settling bench. The script now takes it
+from integrator1's first step in the range bench (0.13 % at ss_hot instead of 0.03 %), which moved the kept
+design's peak at ss_hot from 51.13 to 50.84 dB and its spread mean from 50.48 to 50.57 dB, within the
+scatter of the noise draw. The comparator's offset and hysteresis
 were not made an attempt, because the threshold deck measures no offset without mismatch and a memory of
 -0.5 mV (the comparator favours the decision it did not take last), which is about a two-thousandth of the
 v2 swing and moves nothing in the model.

@@ -6,8 +6,8 @@ module reset_tb;
     localparam real PERIOD = 1.0e3 / 48.0;
     localparam int RESET_EDGES = 2;
 
-    // The longest history in the decimator is the CIC's 16 bits plus the FIR's 16 samples of 6 bits and the
-    // 13 edges of latency, about 120 edges, so 2000 edges cover it many times over.
+    // The longest memory in the decimator is the FIR's 16-sample line at one sample every 6 edges, about 100
+    // edges with the 13 edges of latency, so 2000 edges cover it many times over.
     localparam int CHECK_EDGES = 2000;
 
     logic clk = 1'b0;

@@ -1,0 +1,426 @@
+ocadelta datasheet
+==================
+
+ocadelta is a second-order switched-capacitor sigma-delta modulator for the motor-current and vibration
+channels of an industrial drive chip, on IHP SG13G2 with sg13_hv devices. It turns a fully differential input
+in a 1 MHz band into a 1-bit stream at 48 MS/s (oversampling ratio 24), from one supply of 3.0 to 3.6 V over
+-40 to 125 C. Full scale is the bench reference, VREFP - VREFN = 1.0 V, so a full-scale sine is 1.0 V
+differential peak. A 4-bit production trim sets the master bias, and a Python procedure finds the code on the
+tester. A decimator for the chip's 1.2 V core turns the stream into 16-bit words at 4 MS/s.
+
+The loop is the Boser-Wooley form with two delaying integrators::
+
+    v1[n+1] = v1[n] + a1 (x[n] - y[n])
+    v2[n+1] = v2[n] + a2 v1[n] - b2 y[n]        y[n] = sign(v2[n])
+
+with a1 = a2 = 0.5 and b2 = 0.5625, so b2/(a1 a2) = 2.25. Integrator1 uses one 0.25 pF cap_cmim capacitor a
+side both to sample the input and as its DAC, into 0.5 pF. Integrator2 samples v1 on 0.25 pF and has a DAC
+capacitor of its own, Cd2 = 0.281 pF, into 0.5 pF. Both OTAs are one pMOS-input folded-cascode cell with
+switched-capacitor common-mode feedback, OTA2 at a third of OTA1's current. The comparator has a preamplifier,
+a regenerative latch and an SR latch, and its offset is not trimmed. Integrator1 (OTA, CMFB, switches and
+capacitors) is drawn and extracted; every other block is a schematic.
+
+::
+
+    INP/INN --> integrator1 ---v1--> integrator2 ---v2--> comparator ---y--> outreg --> DOUT
+                Cs1 0.25p (DAC too)   Cs2 0.25p, Cd2 0.281p  preamp, latch,     |
+                Cint1 0.5p            Cint2 0.5p             SR latch           |
+    VREFP/N --> DAC switches of both integrators <---- daclogic (y and phase 2) <--+
+    CLK ------> clockgen --> phases 1 and 2, early and late, to every switch and the latch
+    TRIM[3:0] > bias --> ITEST, OTA and comparator currents, VCMI
+
+Pins
+----
+
+=============  ===========  =====================================================================
+Pin            Kind         Level or value
+=============  ===========  =====================================================================
+VDD, VSS       supply       3.0 to 3.6 V
+CLK            digital in   48 MHz, VDD CMOS, 50 % duty
+INP, INN       analog in    common mode VCM, +-1.0 V differential at full scale
+VREFP, VREFN   reference    2.0 V and 1.0 V from the bench
+VCM            reference    1.5 V from the bench
+TRIM3..TRIM0   digital in   static VDD CMOS, binary-weighted, TRIM3 the most significant
+ITEST          analog out   10 uA at target, sourced into a pin held between 0.5 and 2.0 V
+DOUT           digital out  bitstream, 1 for positive feedback; changes just after CLK falls
+=============  ===========  =====================================================================
+
+Operating conditions
+--------------------
+
+The figures below hold at the four corners of the specification, each with its own trim code found at
+27 C and 3.3 V as the tester finds it.
+
+=========  =======  ======  ========  ===============================
+Corner     MOS      VDD     Temp      Resistors, capacitors, bipolars
+=========  =======  ======  ========  ===============================
+tt         typical  3.3 V   27 C      typical
+ss_hot     slow     3.0 V   125 C     wcs
+ss_cold    slow     3.0 V   -40 C     wcs
+ff_cold    fast     3.6 V   -40 C     bcs
+=========  =======  ======  ========  ===============================
+
+The input must be driven through at most about 100 ohm a side (the benches use 100 ohm for the whole circuit
+and 50 ohm for the block benches), and the references through 20 ohm with 100 pF to ground.
+
+Performance
+-----------
+
+Every extracted and model figure below comes from one run of `.ci/run` on a clean clone of commit 0e99e1b
+with an empty HOME (run A), and each is the worst of the four corners, at the corner named. "Extracted" means
+that the bench held integrator1 and the OTA as Magic's capacitance-only extraction of the drawn cells; every
+other block in those benches is its schematic, with the top's estimated wires between blocks. The rows on
+blocks that are not drawn (bias, comparator) are schematic figures of the same run. The schematic column of
+the OTA and settling rows comes from `signoff sim signoff/ocadelta.toml ota settling --schematic` on the
+circuits of commit 0e99e1b (run B), with every cell's schematic and its estimated wire loads. The OTA's DC
+gain is the same in both views, since the extraction holds capacitance only; the extraction lowers the
+feedback factor and adds load, which slows settling by about 0.8 ns and lowers the crossover, so the
+differential phase margin rises by about 2 degrees (69.4 against 71.8 degrees at ff_cold).
+The model column gives what the model was given or gave at that corner (sndr bench of run A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 14 16 16 18
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Model
+     - Worst at
+   * - Bias after trim, worst of ITEST and the three bias outputs
+     - at most 5 %
+     - 1.90 %
+     - not drawn
+     -
+     - ss_hot, 27 C, 3.6 V
+   * - Bias after trim, 20 mismatch samples
+     - at most 5 %
+     - 2.75 %
+     - not drawn
+     -
+     - tt, sample 16
+   * - ITEST before trim, code 1000 (reported)
+     - none
+     - -9.6 to +20.7 %
+     - not drawn
+     -
+     - 27 C, 3.0 to 3.6 V
+   * - ITEST drift from 27 C at the trimmed code (reported)
+     - none
+     - 24.6 to 25.2 % at 125 C
+     - not drawn
+     -
+     - 3.0 V
+   * - Bias start-up after the supply ramp
+     - at most 10 us
+     - 0.27 us
+     - not drawn
+     -
+     - ss_cold, 1 us ramp
+   * - OTA DC gain, both OTAs in both phases
+     - at least 55 dB
+     - 59.2 dB
+     - 59.2 dB
+     - OTA2 59.2 dB, leak 0.116 % a cycle
+     - ss_cold
+   * - OTA phase margin, both OTAs in both phases
+     - at least 60 deg
+     - 69.4 deg
+     - 71.8 deg
+     -
+     - ff_cold, OTA2 in phase 1
+   * - CM loop phase margin
+     - at least 60 deg
+     - 97.9 deg
+     - 92.3 deg
+     -
+     - ss_cold
+   * - Integrator1 settling to 0.1 %
+     - at most 9 ns
+     - 6.80 ns
+     - 7.58 ns
+     - step error 0.13 %
+     - ss_hot, phase 2
+   * - Comparator, 1 mV resolved
+     - at most 3 ns
+     - 1.28 ns
+     - not drawn
+     - offset 0, memory -0.5 mV
+     - ss_hot
+   * - Comparator offset, 3 sigma of 30 samples (reported)
+     - none
+     - -22.5 / +23.8 mV
+     - not drawn
+     -
+     - tt
+   * - Density error, whole circuit, at typical
+     - at most 0.02
+     -
+     - 0.0010
+     -
+     - tt, -0.3 of full scale
+   * - Density error, whole circuit, every corner
+     - at most 0.02
+     -
+     - 0.0014
+     -
+     - ff_cold, -0.3 of full scale
+   * - Power from VDD and the references
+     - at most 10 mW at typical
+     -
+     - 7.20 mW
+     -
+     - tt, input 0
+   * - Model against transistors, density
+     - at most 0.02
+     -
+     -
+     - 0.0017
+     - ff_cold, -0.3 of full scale
+   * - Peak SNDR in 1 MHz, kT/C and OTA noise included
+     - at least 56 dB
+     -
+     -
+     - 50.83 dB, not met
+     - tt
+   * - Decimator testbench, failed checks
+     - 0
+     - RTL: 0
+     -
+     - around the model
+     -
+   * - Decimator outputs unknown after reset (Icarus)
+     - 0
+     - RTL: 0
+     -
+     -
+     -
+   * - Decimator routing and DRC violations after the stock flow
+     - 0
+     -
+     - routed: 0
+     -
+     -
+   * - Decimator worst setup slack, 5 % derate
+     - at least 0 ns
+     -
+     - routed: 8.36 ns
+     -
+     - slow corner
+   * - Decimator worst hold slack, 5 % derate
+     - at least 0 ns
+     -
+     - routed: 0.105 ns
+     -
+     - fast corner
+
+The project adds rows of its own on the clock generator's timing (from the plan's timing table), on OTA1's
+output range and on the leak that the model is given. All are met in run A: the integration window is at
+least 9.325 ns (ss_hot, floor 9.2 ns), the non-overlap between phases 0.315 to 0.561 ns (0.3 to 0.6 ns), the
+early-to-late delay 0.221 to 0.384 ns (0.2 to 0.5 ns), OTA1's output range 0.940 V a side at ss_hot (at least
+0.9 V), OTA2's 1.138 V a side (reported), and integrator1's leak in the model 0.043 % a cycle at ss_cold (at
+most 0.0887 %, the leak of a 55 dB OTA).
+
+**Power at each corner.** From VDD and the three references, with a DC input of 0 (run A): 7.20 mW at tt,
+6.78 mW at ss_hot, 5.49 mW at ss_cold and 8.16 mW at ff_cold. The specification's limit applies at typical.
+VDD alone draws 2.18, 2.25, 1.82 and 2.26 mA.
+
+**Wake-up.** From the end of a 0.1 us supply ramp, with the references, VCM, the input and the trim pins
+ramped with VDD, the loop reaches its steady state (8-cycle running means of VCMI within 1 %, of both
+integrators' common modes within 10 mV and of the supply current within 2 % of their final values) in
+0.52 us at ff_cold to 0.65 us at ss_hot (run A, whole circuit).
+
+**Levels at the test.** Each whole-circuit run prints its levels at the first weighed cycle beside their
+final values. At ss_hot, +0.3 of full scale, VCMI was 0.998 V against 1.000 V, v1's common mode 1.489 V
+against 1.492 V and the supply current 2.153 mA against 2.171 mA (run A).
+
+**Offset with mismatch.** `make offset-spread` runs the whole circuit at tt with a DC input of 0 on five fixed-seed mismatch samples, with
+integrator1 extracted. Its run on the circuits of commit 0e99e1b, recorded in doc/offset_spread.csv, gave
+input-referred offsets of -1.4, +3.8, -4.8, +1.0 and -3.4 mV, from the density at a zero input, with density
+errors of at most 0.0024. The comparator's own offset is the reported row above (3 sigma of 23.8 mV), which
+the loop divides by its gain ahead of the comparator.
+
+**Trim codes.** The procedure chose 0111 at tt, 1011 at both slow corners and 0011 at ff_cold (run A).
+
+Model
+-----
+
+model/ocadelta.sv is a real-number SystemVerilog model of the loop, which Icarus runs. It follows the
+difference equations above, and each bench that uses it first runs short block decks at its own corner and
+turns them into the model's parameters (model/parameters.py):
+
+============================  =====================================================================
+Parameter                     Block simulation
+============================  =====================================================================
+a1, a2, b2                    each capacitor role's units from the netlist, measured by an AC run
+leak and gain error           each OTA's DC gain in its integrating phase (OTA bench)
+settling error                each integrator's first step against ideal (range bench)
+clipping                      each OTA's output range, where its integrator's step falls to 90 %
+comparator offset, memory     a slow ramp up and down through the latch (threshold deck)
+noise                         kT/C of each capacitor in both phases, and each OTA's output noise in
+                              phase 2 from a .noise run of its integrator network
+============================  =====================================================================
+
+The noise is an estimate. ngspice has no periodic noise analysis, so the OTA's output noise is the
+continuous-time noise of the integrating phase, integrated from 100 Hz to 10 GHz, and it is added as a
+white sample a cycle from a seeded $dist_normal. The model was given, at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - a1, a2, b2
+     - 0.500, 0.500, 0.562
+     - 0.500, 0.500, 0.562
+     - 0.500, 0.500, 0.562
+     - 0.500, 0.500, 0.562
+   * - OTA1 / OTA2 DC gain (dB)
+     - 63.0 / 61.5
+     - 62.5 / 62.0
+     - 61.3 / 59.2
+     - 62.5 / 61.1
+   * - leak a cycle, integrator1 / 2 (%)
+     - 0.035 / 0.089
+     - 0.037 / 0.084
+     - 0.043 / 0.116
+     - 0.037 / 0.093
+   * - step error, integrator1 / 2 (%)
+     - 0.023 / 0.130
+     - 0.127 / 1.438
+     - -0.065 / 0.823
+     - 0.059 / -0.764
+   * - clipping, v1 / v2 differential (V)
+     - 2.28 / 2.56
+     - 1.88 / 2.28
+     - 2.31 / 2.56
+     - 2.43 / 2.64
+   * - comparator offset / memory (mV)
+     - 0 / -0.7
+     - 0 / -0.5
+     - 0 / -0.3
+     - 0 / -0.9
+   * - noise a sample, at integrator1's input / integrator2's (uV rms)
+     - 864 / 442
+     - 1150 / 598
+     - 730 / 373
+     - 783 / 400
+   * - of which kT/C of Cs1 (uV rms)
+     - 257
+     - 282
+     - 216
+     - 238
+
+A negative step error is a step slightly larger than ideal. A negative memory means that the comparator
+favours the decision that it did not take last; the threshold deck has no mismatch, so the offset is zero.
+The bias currents and common modes at the test are printed beside these (OTA1's bias input 10.0 uA at tt,
+v1's common mode 1.504 V).
+
+With these, the model's peak SNDR was:
+
+======================================  ========  ========  ========  ========
+Figure                                  tt        ss_hot    ss_cold   ff_cold
+======================================  ========  ========  ========  ========
+peak SNDR, 150.9 kHz, seed 1 (dB)       50.83     50.84     51.17     50.98
+level at the peak (dBFS)                -3.0      -2.5      -2.5      -2.5
+in-band noise at the peak (dBFS)        -53.84    -53.34    -53.68    -53.48
+the same, noise sources off (dBFS)      -53.70    -53.22    -53.27    -53.45
+peak with ideal parts (dB)              50.51     50.50     50.50     50.61
+mean peak, 3 tones and 4 seeds (dB)     50.82     50.57     50.69     50.80
+======================================  ========  ========  ========  ========
+
+The circuit's imperfections and its noise move the peak by well under a dB, in either direction, and the
+loop itself sets the figure. The SNDR record gives the analysis and the three attempts.
+
+Curves
+------
+
+.. image:: plots/trim_codes.png
+
+ITEST against the trim code at the typical corner and at the two mixed pairings that bound the trim range,
+27 C and 3.3 V, schematic (tools/plots.py, `make plots`, on the circuits of commit a86dd27).
+
+.. image:: plots/settling.png
+
+Integrator1's error against its settled value through the largest phase-2 step (x = +FS against y = -1) at
+ss_hot, with integrator1 and the OTA extracted (tools/plots.py on the settling bench's deck, commit 0e99e1b).
+
+.. image:: plots/sndr_level.png
+
+.. image:: plots/spectrum.png
+
+The model's SNDR against input level and its output spectrum at the peak, at ss_hot, with the parameters that
+the block decks gave there (tools/plots.py, commit 0e99e1b; the same figures as the sndr bench of run A).
+
+.. image:: plots/loop_waves.png
+
+Both integrators' outputs and DOUT at tt, +0.3 of full scale, with integrator1 extracted (tools/plots.py,
+commit a86dd27).
+
+.. image:: plots/integrator1_layout.png
+
+Integrator1 as drawn by layout/integrator1.py, 246.2 x 105.2 um, with the OTA cell (87.6 x 79.8 um) and the
+common-centroid capacitor array. Both cells have no DRC error with the kit's KLayout deck and match their
+schematics in LVS (Magic and Netgen) in run A.
+
+Decimator
+---------
+
+rtl/ocadelta_decimator.sv is synthesisable SystemVerilog for the chip's 1.2 V core at 48 MHz. It takes DOUT
+after the chip's level shifter. A third-order CIC filter decimates by 6 to 8 MS/s, and a 15-tap linear-phase
+FIR designed against the CIC's droop decimates by 2 to 4 MS/s. The FIR is not a halfband, whose symmetry
+would turn its droop correction into a leak at 3 MHz. One multiplier works through the FIR's tap pairs in the
+12 clocks between words. Full scale is +-2^14, so the worst bit pattern (1.40 of full scale) never wraps.
+
+=============  =========  ================================================================
+Port           Direction  Function
+=============  =========  ================================================================
+clk            in         48 MHz bit clock
+reset          in         synchronous, active high
+din            in         modulator bit, 1 = +full scale
+data[15:0]     out        signed word, +16384 for all ones, -16384 for all zeros
+valid          out        one-clk strobe with each word, 4 MS/s
+=============  =========  ================================================================
+
+The decimator's figures come from the logic and flow benches of run A. The testbench runs the model's
+bitstream (ideal parameters) through the RTL and counts failed checks; a bit-true Python model of the same
+filter (measure/decimator.py) checks every word. That reference reads its taps from the RTL's generated
+block, so a wrong tap is caught by the gain, flatness and rejection checks, not by the word match.
+
+========================================  ===============================
+Check                                     Result
+========================================  ===============================
+all ones / all zeros                      +16384 / -16384
+DC gain at -0.75 to +0.75 of full scale   0.99999 to 1.00002
+passband flatness to 1 MHz                0.0054 dB (limit 0.1 dB)
+3.1 MHz tone folding onto 0.9 MHz         77.2 dB down (limit 60 dB)
+full-scale steps, both directions         peak 1.042 of full scale, one zero crossing
+worst bit pattern                         1.396 of full scale, no wrap
+words against the reference               28306 compared, 0 mismatched
+outputs unknown after reset               0 of 2002 edges checked
+========================================  ===============================
+
+The stock OpenROAD flow (`make flow`, flow/ and benches/flow.py) places and routes it at 40 % utilisation
+in 87,461 um2 of core with 2871 cells, with no routing, antenna, slew, capacitance or fanout violation.
+Timed on the final layout with the flow's extracted parasitics, 12 % more wire capacitance at the slow
+corner (1.08 V, 125 C) and 12 % less at the fast one (1.32 V, -40 C), and a derate of 1.05 late and 0.95
+early, the worst setup slack is 8.36 ns (slow) and the worst hold slack 0.105 ns (fast). The flow took
+480 s in run A.
+
+What is not met
+---------------
+
+The peak SNDR row is not met. The model peaks at 50.83 dB at tt and 51.17 dB at ss_cold, against the
+specification's 56 dB. The analysis in the SNDR record shows that the loop that the specification describes
+(second order, 1 bit, OSR 24, no feedforward and no resonator) peaks at 50.2 to 50.6 dB with ideal parts at
+every DAC ratio from 2 to 2.5. Three recorded attempts on the DAC ratio and the scaling of integrator2 moved
+the peak by less than a dB. The row stays on the pending list as out of reach by analysis and three
+attempts. An OSR near 32, or the cascaded third stage that the specification foresees, is needed to reach it.
+
+Not run: mismatch on the extraction beyond the five offset samples, RC extraction (the extraction is
+capacitance only), a layout of any block other than integrator1, and a periodic noise analysis (the noise
+figures are estimates from .noise, as said above).
