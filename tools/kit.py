@@ -38,9 +38,9 @@ def whole_netlist(extracted):
     return "".join(parts), [name for name in LEAVES if (extracted / f"{name}.spice").exists()]
 
 
-def modulator_bench():
-    """benches/modulator.py as a module."""
-    spec = importlib.util.spec_from_file_location("modulator", ROOT / "benches/modulator.py")
+def bench(name):
+    """A command bench of benches/ as a module."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -15,7 +15,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import MeasureError  # noqa: E402
-from tools.kit import header, modulator_bench, whole_folder  # noqa: E402
+from tools.kit import header, bench, whole_folder  # noqa: E402
 
 FULL_SCALE_MV = 1000.0
 
@@ -24,7 +24,7 @@ def one(seed, folder, extracted):
     folder = pathlib.Path(folder) / f"seed{seed}"
     header_path, netlist_path, views = whole_folder(folder, header("tt", seed=seed), extracted)
     row = {"seed": seed, "extracted": " ".join(views) or "none"}
-    modulator = modulator_bench()
+    modulator = bench("modulator")
     try:
         figures = modulator.run(header_path, netlist_path, folder, 3.3, 0.0)
     except (modulator.BenchError, MeasureError) as error:

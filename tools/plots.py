@@ -5,7 +5,6 @@ settling at ss_hot, and the model's SNDR and spectrum at ss_hot, each with integ
 This is the make target plots; it writes the PNG files in doc/plots/, which are committed.
 """
 import argparse
-import importlib.util
 import os
 import pathlib
 import sys
@@ -23,7 +22,7 @@ from measure.density import read_wrdata, rising_edges  # noqa: E402
 from measure.sndr import bin_frequency, read_bits  # noqa: E402
 from model import loop  # noqa: E402
 from model.parameters import measure  # noqa: E402
-from tools.kit import cells, header, modulator_bench, whole_folder  # noqa: E402
+from tools.kit import bench, cells, header, whole_folder  # noqa: E402
 from trim import trim  # noqa: E402
 from trim.tester import NgspiceTester  # noqa: E402
 
@@ -56,18 +55,18 @@ def trim_codes(work, out):
 
 
 def loop_waves(work, out, vin, extracted):
-    bench = modulator_bench()
+    modulator = bench("modulator")
     folder = work / "waves"
     header_path, netlist_path, views = whole_folder(folder, header(), extracted)
     if not views:
         raise SystemExit(f"{extracted}: no extracted cell; run make extract")
     code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
-    stop = bench.COUNT_START + WAVE_CYCLES * bench.PERIOD
+    stop = modulator.COUNT_START + WAVE_CYCLES * modulator.PERIOD
     saves = {"waves.txt": "v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
-    bench.simulate(bench.write_deck(folder, header_path, netlist_path, 3.3, vin, code, stop, saves))
+    modulator.simulate(modulator.write_deck(folder, header_path, netlist_path, 3.3, vin, code, stop, saves))
     time, (clock, dout, v1p, v1n, v2p, v2n) = read_wrdata(folder / "waves.txt", 6)
-    keep = time >= bench.COUNT_START
-    time_ns = (time - bench.COUNT_START) * 1e9
+    keep = time >= modulator.COUNT_START
+    time_ns = (time - modulator.COUNT_START) * 1e9
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.5, 5), dpi=100)
     axes[0].plot(time_ns[keep], (v1p - v1n)[keep], linewidth=0.8)
     axes[0].set_ylabel("v1 (V)")
@@ -75,23 +74,15 @@ def loop_waves(work, out, vin, extracted):
     axes[1].set_ylabel("v2 (V)")
     axes[2].plot(time_ns[keep], dout[keep], linewidth=0.8, color="tab:green")
     edges = rising_edges(time, clock, 1.65)
-    axes[2].plot((edges[edges >= bench.COUNT_START] - bench.COUNT_START) * 1e9,
-                 numpy.interp(edges[edges >= bench.COUNT_START], time, dout), "k.", markersize=3)
+    axes[2].plot((edges[edges >= modulator.COUNT_START] - modulator.COUNT_START) * 1e9,
+                 numpy.interp(edges[edges >= modulator.COUNT_START], time, dout), "k.", markersize=3)
     axes[2].set_ylabel("DOUT (V)")
-    axes[2].set_xlabel(f"time after {bench.COUNT_START * 1e6:.1f} us (ns)")
+    axes[2].set_xlabel(f"time after {modulator.COUNT_START * 1e6:.1f} us (ns)")
     axes[0].set_title(f"Integrator outputs and DOUT at tt, {vin:+.1f} of full scale, code {code:04b}, {' and '.join(views)} extracted", fontsize=8)
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "loop_waves.png")
-
-
-def bench(name):
-    """A command bench of benches/ as a module."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def slow_hot_folder(work, name, extracted):

@@ -17,7 +17,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, MeasureError  # noqa: E402
-from tools.kit import header, modulator_bench, whole_folder  # noqa: E402
+from tools.kit import header, bench, whole_folder  # noqa: E402
 
 LIMITS = ROOT / "signoff/ocadelta.limits.toml"
 TYPICAL = "typ"
@@ -36,7 +36,7 @@ def corners():
 def one(corner, setting, arguments, folder, extracted, vin):
     folder = pathlib.Path(folder) / f"{corner}_{setting}"
     header_path, netlist_path, views = whole_folder(folder, header(**arguments), extracted)
-    modulator = modulator_bench()
+    modulator = bench("modulator")
     options = {"fast": modulator.FAST, "reference": modulator.REFERENCE}[setting]
     row = {"corner": corner, "setting": setting, "options": options, "extracted": " ".join(views) or "none"}
     start = time.monotonic()
