@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN ?= 0.3
 
-.PHONY: setup test pytest signoff modulator sndr logic flow tables trim-spread offset-spread settings-check plots layout extract clean
+.PHONY: setup test pytest signoff modulator sndr logic flow tables trim-spread offset-spread settings-check crossed plots layout extract clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -46,6 +46,13 @@ offset-spread: extract
 # whole modulator at every corner at the bench's fast and the reference simulator settings, in doc/settings_check.csv
 settings-check: extract
 	$(PYTHON) tools/settings_check.py --extracted build/merged --out doc/settings_check.csv
+
+# every block bench once at the crossed corners of sweeps/corners.toml, outside CI; the tables are left in build/crossed
+CROSSED ?= $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/corners.toml | paste -sd, -)
+CROSSED_BENCHES ?= clocks startup bias_codes trim comparator ota settling range modulator
+crossed: extract
+	signoff sim sweeps/crossed_integrator1.toml otadc --corner $(CROSSED) --out build/crossed/integrator1
+	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/crossed/ocadelta
 
 # datasheet plots in doc/plots/
 plots: setup extract

@@ -78,7 +78,11 @@ def loop_network(cell, name, caps):
         raise NetlistError(f"{cell} has no OTA or no CMFB instance")
     lines.append("* extracted wiring; the CMC wire is put on the CMFB's side of the probe")
     lines += [f"CW{net} {'CMCF' if net == 'CMC' else net} VSS {farads:.4e}" for net, farads in caps.items() if farads > 0]
-    lines += ["* DC fixtures, open at AC", "LSP SUMP VCMI 1e12", "LSN SUMN VCMI 1e12", "LCM CMCF CMCX 1e12",
+    # The summing nodes sit at VCMI and servo the differential output to zero. Tied to VCMI alone, they
+    # left the output's DC to the OTA's open-loop gain, and the operating point failed at sf_cold_hv.
+    lines += ["* DC fixtures, open at AC", "LSP SUMP SUMPX 1e12", "LSN SUMN SUMNX 1e12",
+              "ESP SUMPX VSS vol='v(VCMI) + (v(OUTP) - v(OUTN)) / 2'",
+              "ESN SUMNX VSS vol='v(VCMI) - (v(OUTP) - v(OUTN)) / 2'", "LCM CMCF CMCX 1e12",
               "ECM CMCX VSS vol='v(CMREF) + (v(OUTP) + v(OUTN)) / 2 - v(VCM)'", ".ends"]
     return "\n".join(lines)
 

@@ -42,6 +42,11 @@ VMF2 bc2 ib_f2 0
 * the third ICMP into a copy of the comparator's bias diode
 XDCC bcc bcc 0 0 sg13_hv_nmos w=7u l=1u
 
+* The kit's rppd model in the VCMI dividers went singular during the operating point search at
+* fs_cold_hv, so the divider taps start near their solution.
+.nodeset v(xba.vd1)={2*vdd/3} v(vcmi)={vdd/3} v(xbb.vd1)={2*vdd/3} v(vcmb)={vdd/3}
+.nodeset v(xbc.vd1)={2*vdd/3} v(vcmc)={vdd/3}
+
 * phase levels
 VHI hi 0 {vdd}
 VLO lo 0 0
@@ -102,10 +107,16 @@ IT22C 0 c22o dc 0 ac 0
 * folding node test: outputs held at AC ground through 1 uF, short-circuit current through VSC*
 XF1 gf1p gf1n of1p of1n cf1 cmref_f1 ib_f1 vdd 0 ota
 XF2 gf2p gf2n of2p of2n cf2 cmref_f2 ib_f2 vdd 0 ota
-VF1P gf1p vcmi dc 0 ac 0.5
-VF1N gf1n vcmi dc 0 ac 0.5 180
-VF2P gf2p vcmi dc 0 ac 0.5
-VF2N gf2n vcmi dc 0 ac 0.5 180
+* Gates at VCMI, servoing the differential output to zero as in the loop networks. The outputs are
+* shorted at AC, so the servo adds nothing there.
+EF1P rf1p 0 vol='v(vcmi) - (v(of1p) - v(of1n)) / 2'
+EF1N rf1n 0 vol='v(vcmi) + (v(of1p) - v(of1n)) / 2'
+EF2P rf2p 0 vol='v(vcmi) - (v(of2p) - v(of2n)) / 2'
+EF2N rf2n 0 vol='v(vcmi) + (v(of2p) - v(of2n)) / 2'
+VF1P gf1p rf1p dc 0 ac 0.5
+VF1N gf1n rf1n dc 0 ac 0.5 180
+VF2P gf2p rf2p dc 0 ac 0.5
+VF2N gf2n rf2n dc 0 ac 0.5 180
 CF1P of1p sf1p 1u
 CF1N of1n sf1n 1u
 CF2P of2p sf2p 1u

@@ -116,6 +116,7 @@ The other targets:
 | `make offset-spread` | the whole circuit at tt, DC input 0, five mismatch samples, into doc/offset_spread.csv |
 | `make settings-check` | the whole circuit at every corner at the bench's simulator settings and at tighter ones, into doc/settings_check.csv |
 | `make trim-spread` | trim at the kit's mixed MOS and resistor pairings, into doc/trim_spread.csv |
+| `make crossed` | every block bench once at the ten crossed corners of sweeps/corners.toml, outside CI, with the tables left in build/crossed/ (about 1.5 hours on 8 cores); the datasheet's section Crossed corners gives its figures |
 | `make tables` | the gm/ID tables in doc/gmid/ |
 
 `make trim-spread` trims the bias at the kit's mixed MOS and resistor pairings (ff with wcs rppd, ss with bcs
@@ -144,6 +145,7 @@ that failed is on the pending list, signoff/pending, which also names every part
 | trim/ | the production trim procedure and its ngspice tester |
 | measure/ | bitstream density, the wake-up time, SNDR and the decimator's bit-true reference |
 | signoff/ | the sign-off configurations, the equal copy of the specification's limits, the pending list |
+| sweeps/ | the crossed corners and the configurations that run the benches there, outside CI |
 | tests/ | pytest tests; tests/faults/ holds the planted faults |
 | tools/ | gm/ID tables, plots, the decimator's FIR taps, and the trim-spread, offset-spread and settings-check runs |
 | doc/ | datasheet, SNDR record, design review, failures, gm/ID tables, plots and the recorded spreads |
