@@ -411,6 +411,129 @@ corner (1.08 V, 125 C) and 12 % less at the fast one (1.32 V, -40 C), and a dera
 early, the worst setup slack is 8.36 ns (slow) and the worst hold slack 0.105 ns (fast). The flow took
 480 s in run A.
 
+Crossed corners
+---------------
+
+The four sign-off corners pair slow transistors with 3.0 V and wcs passives, and fast transistors with 3.6 V,
+-40 C and bcs passives. The crossings that the operating range allows were run once outside CI, every block
+bench at each (`make crossed`, configurations in sweeps/), with integrator1 and the OTA as their extraction and
+the other blocks as schematics, as in CI. The mismatch rows and the SNDR bench were not run there.
+
+=============  =======  ======  ========  ========  ======================================
+Corner         nMOS     pMOS    VDD       Temp      Resistors, capacitors, bipolars
+=============  =======  ======  ========  ========  ======================================
+ss_cold_hv     slow     slow    3.6 V     -40 C     wcs
+ff_hot_lv      fast     fast    3.0 V     125 C     bcs
+ff_hot_lv_wcs  fast     fast    3.0 V     125 C     wcs
+ff_cold_wcs    fast     fast    3.6 V     -40 C     wcs
+ss_hot_bcs     slow     slow    3.0 V     125 C     bcs
+ss_cold_bcs    slow     slow    3.0 V     -40 C     bcs
+sf_hot_lv      slow     fast    3.0 V     125 C     wcs
+fs_hot_lv      fast     slow    3.0 V     125 C     wcs
+sf_cold_hv     slow     fast    3.6 V     -40 C     bcs
+fs_cold_hv     fast     slow    3.6 V     -40 C     bcs
+=============  =======  ======  ========  ========  ======================================
+
+Every row held at all ten corners. The worst of each, against the worst of the sign-off corners in run A:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 22 30
+
+   * - Row
+     - Limit
+     - Crossed corners, worst
+     - Sign-off corners (run A)
+   * - Bias after trim
+     - at most 5 %
+     - 2.31 % (sf_cold_hv, 3.0 V)
+     - 1.90 %
+   * - ITEST before trim, code 1000 (reported)
+     - none
+     - -12.8 to +25.4 %
+     - -9.6 to +20.7 %
+   * - ITEST drift to 125 C at the trimmed code (reported)
+     - none
+     - 24.5 to 25.4 %
+     - 24.6 to 25.2 %
+   * - Bias start-up after the supply ramp
+     - at most 10 us
+     - 0.29 us (ff_cold_wcs)
+     - 0.27 us
+   * - OTA DC gain, in the loop networks
+     - at least 55 dB
+     - 59.2 dB (ss_cold_bcs)
+     - 59.2 dB
+   * - OTA DC gain, the drawn OTA alone
+     - at least 55 dB
+     - 61.5 dB (ss_cold_bcs)
+     - 61.5 dB (ss_cold)
+   * - OTA phase margin
+     - at least 60 deg
+     - 71.5 deg (sf_cold_hv)
+     - 71.8 deg
+   * - CM loop phase margin
+     - at least 60 deg
+     - 92.2 deg (ss_cold_hv)
+     - 92.3 deg
+   * - Integrator1 settling to 0.1 %
+     - at most 9 ns
+     - 7.19 ns (fs_hot_lv)
+     - 7.58 ns
+   * - Comparator resolving 1 mV
+     - at most 3 ns
+     - 1.29 ns (ss_hot_bcs)
+     - 1.28 ns
+   * - Density error, whole circuit
+     - at most 0.02
+     - 0.0012 (ss_cold_bcs, sf_cold_hv)
+     - 0.0014
+   * - Model against transistors
+     - at most 0.02
+     - 0.0014 (ss_cold_bcs)
+     - 0.0017
+   * - Power (the limit applies at typical)
+     - at most 10 mW
+     - 5.51 (ss_cold_bcs) to 8.17 mW (ff_cold_wcs)
+     - 5.49 to 8.16 mW
+   * - Integration window
+     - at least 9.2 ns
+     - 9.359 ns (sf_hot_lv)
+     - 9.325 ns
+   * - Non-overlap
+     - 0.3 to 0.6 ns
+     - 0.327 (sf_cold_hv) to 0.538 ns (ss_hot_bcs)
+     - 0.315 to 0.561 ns
+   * - Early to late phase
+     - 0.2 to 0.5 ns
+     - 0.228 (ff_cold_wcs, fs_cold_hv) to 0.371 ns (ss_hot_bcs)
+     - 0.221 to 0.384 ns
+   * - OTA1 output range a side
+     - at least 0.9 V
+     - 0.933 V (ss_hot_bcs)
+     - 0.940 V
+   * - OTA2 output range a side (reported)
+     - none
+     - 1.145 V (ss_hot_bcs)
+     - 1.138 V
+
+The runs, each a `signoff sim` call with one ngspice thread a run:
+
+- the six corners without skew, on the circuits and benches of commit 16a4cc1: the bias, comparator,
+  settling, range and whole-circuit benches, and then the clocks bench on sweeps/crossed.toml;
+- the four skewed corners on the same commit: every bench but the OTA bench and the whole circuit;
+- after the OTA bench's mend (commit 3d72466): the OTA bench at all fourteen corners, the drawn OTA's own
+  bench (sweeps/crossed_integrator1.toml) at the ten, and the whole circuit at the four skewed corners.
+
+The whole-circuit figures at the first six corners come from the model's parameter script before that mend.
+The OTA gains that the model takes (each OTA in its integrating phase) agreed within 0.005 dB before and
+after the mend at those six corners, a change in the leak of under 0.0001 % a cycle.
+
+One bench failed at the crossings. The OTA bench found no operating point at sf_hot_lv, sf_cold_hv and
+fs_cold_hv, and with it the whole-circuit bench, whose model takes the OTA's gain from it, while the circuit
+itself settled, clocked and resolved there. The cause and the mend are in the record of design failures
+(Integrators and OTA). These corners are not in CI, so the case is kept there and here rather than as a row.
+
 What is not met
 ---------------
 

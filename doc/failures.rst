@@ -140,6 +140,21 @@ Summing nodes and CMC without a DC path
    The switched-capacitor network leaves the virtual grounds and CMC floating at DC. The transient benches start
    from ``.ic`` values, and the AC bench holds them with 1e12 H inductors that are open at AC.
 
+OTA bench without an operating point at crossed corners
+   Run once at corners that cross the sign-off corners' pairings, the OTA bench found no operating point at
+   sf_hot_lv and sf_cold_hv (slow nMOS and fast pMOS at 3.0 V and 125 C, and at 3.6 V and -40 C), and after a
+   first fix at fs_cold_hv too. The OTA, the integrators and the whole loop worked there (settling, clocks and
+   comparator benches). Two causes were found. The loop networks tied the summing nodes to VCMI through their
+   1e12 H inductors, and the folding-pole fixture held the gates at VCMI, so every OTA output's DC hung on its
+   open-loop gain. And the kit's rppd model in the VCMI dividers went singular during the search (ngspice
+   warned of its internal node above vmax). The summing nodes and the fixture's gates now servo the
+   differential output to zero about VCMI, through the same inductors in the networks, and the divider taps
+   start from a nodeset near their solution. The bench then found its operating point at all fourteen corners
+   with no failed stepping. At the four sign-off corners the old and the new bench gave the same gain and
+   margins on the same extraction, but for 0.001 degree of common-mode margin at ff_cold.
+   A nodeset on the OTA outputs alone had mended sf but lost fs_cold_hv, and outputs shorted to VCM at DC
+   shifted VCM through its 50 ohm source and lost ff_cold.
+
 Comparator
 ----------
 

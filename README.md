@@ -116,7 +116,7 @@ The other targets:
 | `make offset-spread` | the whole circuit at tt, DC input 0, five mismatch samples, into doc/offset_spread.csv |
 | `make settings-check` | the whole circuit at every corner at the bench's simulator settings and at tighter ones, into doc/settings_check.csv |
 | `make trim-spread` | trim at the kit's mixed MOS and resistor pairings, into doc/trim_spread.csv |
-| `make crossed` | every block bench once at the ten crossed corners of sweeps/corners.toml, outside CI, with the tables left in build/crossed/ (about 1.5 hours on 8 cores); the datasheet's section Crossed corners gives its figures |
+| `make crossed` | every block bench once at the ten crossed corners of sweeps/corners.toml, outside CI, with the tables left in build/crossed/ (the runs behind the datasheet's section Crossed corners took about two and a half hours on 8 cores, in parts) |
 | `make tables` | the gm/ID tables in doc/gmid/ |
 
 `make trim-spread` trims the bias at the kit's mixed MOS and resistor pairings (ff with wcs rppd, ss with bcs
