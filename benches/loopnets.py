@@ -79,7 +79,7 @@ def loop_network(cell, name, caps):
     lines.append("* extracted wiring; the CMC wire is put on the CMFB's side of the probe")
     lines += [f"CW{net} {'CMCF' if net == 'CMC' else net} VSS {farads:.4e}" for net, farads in caps.items() if farads > 0]
     # The summing nodes sit at VCMI and servo the differential output to zero. Tied to VCMI alone, they
-    # left the output's DC to the OTA's open-loop gain, and the operating point failed at sf_cold_hv.
+    # left the output's DC to the OTA's open-loop gain, and the operating point failed at the sf corners.
     lines += ["* DC fixtures, open at AC", "LSP SUMP SUMPX 1e12", "LSN SUMN SUMNX 1e12",
               "ESP SUMPX VSS vol='v(VCMI) + (v(OUTP) - v(OUTN)) / 2'",
               "ESN SUMNX VSS vol='v(VCMI) - (v(OUTP) - v(OUTN)) / 2'", "LCM CMCF CMCX 1e12",

@@ -42,8 +42,8 @@ VMF2 bc2 ib_f2 0
 * the third ICMP into a copy of the comparator's bias diode
 XDCC bcc bcc 0 0 sg13_hv_nmos w=7u l=1u
 
-* The kit's rppd model in the VCMI dividers went singular during the operating point search at
-* fs_cold_hv, so the divider taps start near their solution.
+* The kit's rppd model in the VCMI dividers went singular during the operating point search (seen at
+* sf_hot_lv), and the search failed at fs_cold_hv, so the divider taps start near their solution.
 .nodeset v(xba.vd1)={2*vdd/3} v(vcmi)={vdd/3} v(xbb.vd1)={2*vdd/3} v(vcmb)={vdd/3}
 .nodeset v(xbc.vd1)={2*vdd/3} v(vcmc)={vdd/3}
 
