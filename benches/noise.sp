@@ -38,7 +38,7 @@ VLO lo 0 0
 .include "loopnets.spice"
 
 * OTA1 integrating with DP, integrator2's sampling network and the top's wire as its load
-XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet1
+XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet1
 XN12 o12p o12n vrefp vrefn hi lo lo hi vcm vcm vcm vcmi 0 lo hi lo hi hi lo hi lo vdd 0 cs2load
 CW12P o12p 0 15f
 CW12N o12n 0 15f

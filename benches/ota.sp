@@ -56,10 +56,10 @@ VLO lo 0 0
 .include "loopnets.spice"
 
 * state 11: OTA1 in phase 1, holding while Cs2 samples v1 (DP asserted from the last phase 2 is low now)
-XL11 vcm vcm vrefp vrefn lo lo hi hi o11p o11n vcm vcmi ib_11 hi lo hi lo lo hi lo hi vdd 0 s11p s11n g11p g11n c11f c11o loopnet1
+XL11 vcm vcm vrefp vrefn lo lo hi hi o11p o11n vcm vcmi ib_11 hi lo hi lo lo hi vdd 0 s11p s11n g11p g11n c11f c11o loopnet1
 XN11 o11p o11n vrefp vrefn lo lo hi hi vcm vcm vcm vcmi 0 hi lo hi lo lo hi lo hi vdd 0 cs2load
 * state 12: OTA1 in phase 2, integrating with DP
-XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet1
+XL12 vcm vcm vrefp vrefn hi lo lo hi o12p o12n vcm vcmi ib_12 lo hi lo hi hi lo vdd 0 s12p s12n g12p g12n c12f c12o loopnet1
 XN12 o12p o12n vrefp vrefn hi lo lo hi vcm vcm vcm vcmi 0 lo hi lo hi hi lo hi lo vdd 0 cs2load
 * wire from integrator1 to integrator2, the top's estimate
 CW11P o11p 0 15f

@@ -75,7 +75,7 @@ VINN inn_s inn_w pwl(0 1.5 {tx(8)} 1.5 {tx(8)+0.15n} 2.0 {tx(nwarm)} 2.0 {tx(nwa
 RINN inn_s inn 50
 
 * the two integrators and the comparator that loads integrator2
-XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator1
+XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b vdd 0 integrator1
 XI2 o1p o1n vrefp vrefn dp dn dpb dnb o2p o2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
 XCMP o2p o2n p2b yc ycb icmp vdd 0 comparator
 

@@ -68,7 +68,7 @@ VINN inn_s 0 pwl(0 1.5 {tx1} 1.5 {tx1 + 0.15n} 1.0 {tx2} 1.0 {tx2 + 0.15n} 1.2 {
 RINN inn_s inn 50
 
 * the two integrators and the comparator that loads integrator2
-XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b p2d p2db vdd_i1 0 integrator1
+XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b vdd_i1 0 integrator1
 XI2 o1p o1n vrefp vrefn dp dn dpb dnb o2p o2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
 XCMP o2p o2n p2b yc ycb icmp vdd 0 comparator
 

@@ -30,8 +30,9 @@ class DeckError(Exception):
     """A deck that did not run to its end."""
 
 
-def simulate(deck, folder, header, netlist, code, files=None):
-    """Run `deck` in `folder` with trim code `code`; `files` are written there first. Returns the log."""
+def simulate(deck, folder, header, netlist, code, files=None, parameters=None):
+    """Run `deck` in `folder` with trim code `code`; `files` are written there first, and `parameters` are set
+    after the deck's own. Returns the log."""
     deck = pathlib.Path(deck).resolve()
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -42,7 +43,8 @@ def simulate(deck, folder, header, netlist, code, files=None):
     body = [line for line in body if line.strip().lower() != ".end"]
     text = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"',
                       absolute_includes("\n".join(body), [folder, deck.parent]),
-                      ".param " + " ".join(f"trim{bit}={code >> bit & 1}" for bit in range(4)), ".end", ""])
+                      ".param " + " ".join(f"trim{bit}={code >> bit & 1}" for bit in range(4)),
+                      *(f".param {name}={value}" for name, value in (parameters or {}).items()), ".end", ""])
     path = folder / deck.name
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -62,8 +64,10 @@ def run(deck, files=None):
     except TrimError as error:
         sys.exit(f"trim failed: {error}")
 
+    # `--at reference=1` runs a deck at the tighter settings that its cheaper ones were checked against
+    parameters = {"reference": os.environ["SIGNOFF_REFERENCE"]} if "SIGNOFF_REFERENCE" in os.environ else None
     try:
-        log = simulate(deck, folder, header, netlist, code, files)
+        log = simulate(deck, folder, header, netlist, code, files, parameters)
     except DeckError as error:
         print((folder / (pathlib.Path(deck).stem + ".log")).read_text())
         sys.exit(str(error))

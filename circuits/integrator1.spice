@@ -1,7 +1,7 @@
 * integrator1: first SC integrator, v1 += 0.5 (x - y * 1.0 V)
 * Cs1 samples the input in phase 1 and takes the reference in phase 2, so one capacitor is both input and DAC.
 * With DP the positive side's plate goes to VREFP, which subtracts 0.5 V from v1 without any crossing.
-.subckt integrator1 INP INN VREFP VREFN DP DN DPB DNB OUTP OUTN VCM VCMI IBIAS P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
+.subckt integrator1 INP INN VREFP VREFN DP DN DPB DNB OUTP OUTN VCM VCMI IBIAS P1 P1B P1D P1DB P2 P2B VDD VSS
 
 * input sampling, late phase 1
 XSINP INP LEFTP P1D P1DB VDD VSS tgate

@@ -6,7 +6,7 @@ XCLOCK CLK p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS clockgen
 XBIAS TRIM0 TRIM1 TRIM2 TRIM3 ITEST iota1 iota2 icmp vcmi VDD VSS bias
 
 * loop
-XINT1 INP INN VREFP VREFN dp dn dpb dnb v1p v1n VCM vcmi iota1 p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS integrator1
+XINT1 INP INN VREFP VREFN dp dn dpb dnb v1p v1n VCM vcmi iota1 p1 p1b p1d p1db p2 p2b VDD VSS integrator1
 XINT2 v1p v1n VREFP VREFN dp dn dpb dnb v2p v2n VCM vcmi iota2 p1 p1b p1d p1db p2 p2b p2d p2db VDD VSS integrator2
 * The comparator regenerates while phase 2 is low, so P2B is its latch clock.
 XCOMP v2p v2n p2b y yb icmp VDD VSS comparator
