@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VIN ?= 0.3
+VIN ?= 0 0.3 -0.3
 
-.PHONY: setup test pytest signoff modulator sndr logic flow tables trim-spread offset-spread settings-check crossed plots layout extract clean
+.PHONY: setup test pytest signoff modulator sndr logic flow tables trim-spread offset-spread settings-check wake-range crossed plots layout extract clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -17,9 +17,11 @@ signoff:
 	@cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# whole modulator at typical with a DC input (VIN of full scale)
+# whole modulator at typical through the DC inputs VIN (of full scale) in turn, with the model beside it
 modulator: extract
-	signoff sim signoff/ocadelta.toml modulator --corner tt --at vin_dc=$(VIN)
+	@echo "make modulator: trim, then the whole modulator from power-up through the inputs $(VIN) at tt beside the"
+	@echo "model's block decks and the model, about 4 minutes an input on one core; signoff prints when it ends"
+	signoff sim signoff/ocadelta.toml modulator --corner tt --at "vin_dc=$(VIN)"
 
 # the model's SNDR over input level at ss_hot, with its parameters from the block decks there
 sndr: extract
@@ -46,6 +48,10 @@ offset-spread: extract
 # whole modulator at every corner at the bench's fast and the reference simulator settings, in doc/settings_check.csv
 settings-check: extract
 	$(PYTHON) tools/settings_check.py --extracted build/merged --out doc/settings_check.csv
+
+# wake-up time over the input range at every corner, each input from its own power-up, in doc/wake_range.csv
+wake-range: extract
+	$(PYTHON) tools/wake_range.py --extracted build/merged --out doc/wake_range.csv
 
 # every block bench once at the crossed corners of sweeps/corners.toml, outside CI; the tables are left in build/crossed
 CROSSED ?= $(shell sed -n 's/^name = "\(.*\)"/\1/p' sweeps/corners.toml | paste -sd, -)

@@ -3,40 +3,49 @@ clock generator and DAC logic timing on the whole modulator
 
 .param tper=20.8333n tclk=0.2u
 
-* supply, references and input through their source impedances
+* supply, references, input and trim pins through their source impedances, all ramped together from zero
 VVDD vdds 0 pwl(0 0 0.1u {vdd})
 RVDD vdds vdd 0.2
-VVREFP vrefps 0 2.0
+VVREFP vrefps 0 pwl(0 0 0.1u 2.0)
 RVREFP vrefps vrefp 20
 CVREFP vrefp 0 100p
-VVREFN vrefns 0 1.0
+VVREFN vrefns 0 pwl(0 0 0.1u 1.0)
 RVREFN vrefns vrefn 20
 CVREFN vrefn 0 100p
-VVCM vcms 0 1.5
+VVCM vcms 0 pwl(0 0 0.1u 1.5)
 RVCM vcms vcm 20
 CVCM vcm 0 100p
-VINP inps 0 1.5
+VINP inps 0 pwl(0 0 0.1u 1.5)
 RINP inps inp 100
-VINN inns 0 1.5
+VINN inns 0 pwl(0 0 0.1u 1.5)
 RINN inns inn 100
 
 * clock, 48 MHz, 0.2 ns edges through 50 ohm
 VCLK clks 0 pulse(0 {vdd} {tclk} 0.2n 0.2n {tper/2 - 0.2n} {tper})
 RCLK clks clk 50
 
-* trim code 1000 and the ITEST pin
-VT0 ts0 0 0
+* trim pins, set by benches/trimmed.py, and the ITEST pin
+.param trim0=0 trim1=0 trim2=0 trim3=1
+VT0 ts0 0 pwl(0 0 0.1u {trim0*vdd})
 RT0 ts0 t0 1k
-VT1 ts1 0 0
+VT1 ts1 0 pwl(0 0 0.1u {trim1*vdd})
 RT1 ts1 t1 1k
-VT2 ts2 0 0
+VT2 ts2 0 pwl(0 0 0.1u {trim2*vdd})
 RT2 ts2 t2 1k
-VT3 ts3 0 {vdd}
+VT3 ts3 0 pwl(0 0 0.1u {trim3*vdd})
 RT3 ts3 t3 1k
-VITEST itest 0 1.0
+VITEST itest 0 pwl(0 0 0.1u 1.0)
 
 XDUT inp inn vrefp vrefn vcm clk t0 t1 t2 t3 itest dout vdd 0 ocadelta
 CDOUT dout 0 100f
+
+* The edges need trapezoidal integration with trtol=1: at the default of 7 the window read 25 ps short at
+* tt. Against gear at reltol 1e-4 with a 0.1 ns step limit over 1.3 us (reference=1), every figure agreed
+* within 1 ps at tt in a third of the time. With trtol=1 the start from rest stopped on 'timestep too small'
+* at ff_cold and ss_cold while the references stood at their levels at t = 0, so every source ramps.
+.param reference=0
+.csparam reference={reference}
+.option klu
 
 .control
 set num_threads=1
@@ -45,17 +54,26 @@ save vdd xdut.p1 xdut.p1b xdut.p1d xdut.p1db xdut.p2 xdut.p2b xdut.p2d xdut.p2db
 + xdut.vcmi xdut.iota1 xdut.v1p xdut.v1n xdut.v2p xdut.v2n
 * The run starts from rest with uic. At ss_cold the operating point at zero supply with the references
 * already up stopped on 'timestep too small'.
-tran 0.1n 1.3u uic
+if reference > 0
+  option method=gear reltol=1e-4 trtol=7
+  tran 0.1n 1.3u uic
+else
+  option method=trap reltol=2e-3 trtol=1
+  tran 0.5n 1.05u uic
+end
 
 define max2(a, b) (a gt b) * a + (a le b) * b
 define min2(a, b) (a lt b) * a + (a ge b) * b
 
 * The loop needs about 0.6 us after the supply ramp for VCMI and the integrators to settle, so the
-* measured cycles start 0.99 us into the run; VCMI, IOTA1 and the common modes are printed at the
-* test beside their values at the end of the run.
+* measured cycles start 0.78 us into the run (0.99 us at reference=1); VCMI, IOTA1 and the common modes are
+* printed at the test beside their values over the run's last cycle.
 let tper = 20.8333e-9
 let tclk = 0.2e-6
-let first = 38
+let first = 28
+if reference > 0
+  let first = 38
+end
 let cycles = 10
 let t = tclk + first * tper
 set tm = "$&t"
@@ -207,10 +225,14 @@ let v1_sum = v(xdut.v1p) + v(xdut.v1n)
 let v2_sum = v(xdut.v2p) + v(xdut.v2n)
 meas tran v1_sum_avg avg v1_sum from=$tm to=$te
 meas tran v2_sum_avg avg v2_sum from=$tm to=$te
-meas tran v1_sum_end avg v1_sum from=1.278e-6 to=1.299e-6
-meas tran v2_sum_end avg v2_sum from=1.278e-6 to=1.299e-6
-meas tran vcmi_final_v find v(xdut.vcmi) at=1.299e-6
-meas tran viota1_final_v find v(xdut.iota1) at=1.299e-6
+let tlast = time[length(time) - 1] - 1e-9
+let t = tlast - tper
+set ta = "$&t"
+set tb = "$&tlast"
+meas tran v1_sum_end avg v1_sum from=$ta to=$tb
+meas tran v2_sum_end avg v2_sum from=$ta to=$tb
+meas tran vcmi_final_v find v(xdut.vcmi) at=$tb
+meas tran viota1_final_v find v(xdut.iota1) at=$tb
 
 let window_p1_ns = window1 * 1e9
 let window_p2_dp_ns = window_dp * 1e9

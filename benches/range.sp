@@ -105,16 +105,26 @@ CWB2 iota2 0 30f
 CWBC icmp 0 30f
 CWVC vcmi 0 50f
 
-* At ss_hot, reltol 1e-3 with KLU gave the ramp steps of reltol 1e-4 within 0.15 mV in 35 % of the time, and
-* a 0.2 ns step limit gave the samples of a 50 ps one within 0.2 mV.
-.option reltol=1e-3 klu
+* Trapezoidal integration at reltol 2e-3 with a 0.5 ns step limit runs in about a third of the time of gear at
+* reltol 1e-3 with a 0.2 ns limit (reference=1). The knees moved by at most 3.5 mV at the four corners and the
+* first steps by at most 0.5 %, with integrator2's first ramp step the least accurate. Gear at reltol 1e-3 had
+* given the ramp steps of reltol 1e-4 within 0.15 mV at ss_hot.
+.param reference=0
+.csparam reference={reference}
 * one cycle beyond the plan, so that a plan rounded the other way in the control section still fits
-.tran 0.2n {tc + (kend + 1)*tper}
+.csparam tstop={tc + (kend + 1)*tper}
+.option klu
 
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(vcmi) i(vmb1) i(vmb2)
-run
+if reference > 0
+  option method=gear reltol=1e-3
+  tran 0.2n $&tstop
+else
+  option method=trap reltol=2e-3
+  tran 0.5n $&tstop
+end
 
 * cycle plan, as in the .param lines
 let last = length(time) - 1

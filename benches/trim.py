@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from trim import TrimError, trim  # noqa: E402
-from trim.tester import OUTPUTS, NgspiceTester, output_errors  # noqa: E402
+from trim.tester import OUTPUTS, REFERENCE_WINDOW, WINDOW, NgspiceTester, output_errors  # noqa: E402
 
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 
@@ -15,9 +15,11 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # `--at reference=1` reads every output over the window that the shorter one was checked against
+    window = REFERENCE_WINDOW if float(os.environ.get("SIGNOFF_REFERENCE", "0")) > 0 else WINDOW
 
     # trim as the tester does
-    tester = NgspiceTester(header, netlist, folder / "trim", vdd=TRIM_VDD, temp=TRIM_TEMP)
+    tester = NgspiceTester(header, netlist, folder / "trim", vdd=TRIM_VDD, temp=TRIM_TEMP, window=window)
     try:
         result = trim(tester)
     except TrimError as error:
@@ -26,7 +28,7 @@ def main():
     print(f"itest_trimmed_ua = {result.after_a * 1e6:.4f}")
 
     # every output at the corner's supply, trimmed code
-    part = NgspiceTester(header, netlist, folder / "check", vdd=vdd, temp=TRIM_TEMP)
+    part = NgspiceTester(header, netlist, folder / "check", vdd=vdd, temp=TRIM_TEMP, window=window)
     part.set_code(result.code)
     values = part.read_all()
     errors = output_errors(values)
@@ -41,7 +43,7 @@ def main():
     # drift over temperature at the trimmed code
     drifts = []
     for temp in (-40.0, 125.0):
-        hot = NgspiceTester(header, netlist, folder / f"drift{temp:g}", vdd=vdd, temp=temp)
+        hot = NgspiceTester(header, netlist, folder / f"drift{temp:g}", vdd=vdd, temp=temp, window=window)
         hot.set_code(result.code)
         drift = 100 * (hot.read_itest() / values["itest"] - 1)
         drifts.append(drift)

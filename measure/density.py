@@ -4,7 +4,7 @@ import math
 import numpy
 
 WARMUP = 16
-CYCLES = 128
+CYCLES = 64
 
 
 class MeasureError(Exception):

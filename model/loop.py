@@ -36,8 +36,12 @@ def compile_model(folder):
     return image
 
 
-def run(image, parameters, record, level=0.0, amplitude=0.0, cycles=0.0, samples=1024, warmup=0, seed=1):
-    """One run of `samples` cycles after `warmup`; returns the bits (-1 or +1) and the integrators' peaks."""
+def run(image, parameters, record, level=0.0, amplitude=0.0, cycles=0.0, samples=1024, warmup=0, seed=1,
+        levels=None):
+    """One run of `samples` cycles after `warmup`; returns the bits (-1 or +1) and the integrators' peaks.
+
+    `levels`, where given, is the DC input of each of the `samples` cycles in place of `level`.
+    """
     missing = [name for name in NAMES if name not in parameters]
     if missing:
         raise ModelError(f"parameters missing: {', '.join(missing)}")
@@ -45,6 +49,12 @@ def run(image, parameters, record, level=0.0, amplitude=0.0, cycles=0.0, samples
     arguments = [f"+{name}={float(parameters[name]):.9g}" for name in NAMES]
     arguments += [f"+level={level:.9g}", f"+amplitude={amplitude:.9g}", f"+cycles={cycles:.9g}",
                   f"+samples={samples}", f"+warmup={warmup}", f"+seed={seed}", f"+record={record}"]
+    if levels is not None:
+        if len(levels) != samples:
+            raise ModelError(f"{len(levels)} stimulus levels for {samples} samples")
+        stimulus = record.with_suffix(".stimulus")
+        stimulus.write_text("".join(f"{value:.9g}\n" for value in levels))
+        arguments.append(f"+stimulus={stimulus}")
     done = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True)
     if done.returncode or "$finish called" not in done.stdout + done.stderr:
         raise ModelError(f"vvp failed: {(done.stdout + done.stderr).strip()[-400:]}")

@@ -1,4 +1,5 @@
-// Model run: a DC level plus a coherent sine into ocadelta_model, one bit a line into the record.
+// Model run: a DC level, or one level a cycle from a stimulus file, plus a coherent sine into ocadelta_model,
+// one bit a line into the record.
 `timescale 1ns / 1ps
 
 module ocadelta_tb;
@@ -10,8 +11,8 @@ module ocadelta_tb;
     logic dout;
 
     real level = 0.0, amplitude = 0.0, cycles = 0.0;
-    integer samples = 1024, warmup = 0, record, n;
-    string path = "record.txt";
+    integer samples = 1024, warmup = 0, record, stimulus = 0, n;
+    string path = "record.txt", stimulus_path;
 
     ocadelta_model loop (.clk(clk), .vin(vin), .dout(dout));
 
@@ -24,9 +25,16 @@ module ocadelta_tb;
         void'($value$plusargs("record=%s", path));
         record = $fopen(path, "w");
         if (record == 0) $fatal(1, "can't write %s", path);
+        if ($value$plusargs("stimulus=%s", stimulus_path)) begin
+            stimulus = $fopen(stimulus_path, "r");
+            if (stimulus == 0) $fatal(1, "can't read %s", stimulus_path);
+        end
 
         // one sample a period of 20.833 ns; the bit decided at edge n is written after it
         for (n = -warmup; n < samples; n = n + 1) begin
+            // from sample 0 on, a stimulus file gives the DC level, one line a sample
+            if (stimulus != 0 && n >= 0)
+                if ($fscanf(stimulus, "%f", level) != 1) $fatal(1, "%s ends before sample %0d", stimulus_path, n);
             vin = level + amplitude * $sin(2.0 * PI * cycles * n / samples);
             #10.4165 clk = 1'b1;
             #0.001 if (n >= 0) $fdisplay(record, "%0d", dout);

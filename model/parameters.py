@@ -69,12 +69,14 @@ def capacitor_deck(units):
     return "\n".join(lines) + "\n"
 
 
-def measure(header, netlist, folder, temp):
-    """Trim, run the block decks, and return the model's parameters and the figures behind them."""
+def measure(header, netlist, folder, temp, code=None):
+    """Trim, unless the run has its trim code already, run the block decks, and return the model's parameters and
+    the figures behind them."""
     folder = pathlib.Path(folder)
     netlist_text = pathlib.Path(netlist).read_text()
     try:
-        code = trim(NgspiceTester(header, netlist, folder / "trim")).code
+        if code is None:
+            code = trim(NgspiceTester(header, netlist, folder / "trim")).code
         networks, _ = loopnets.networks(netlist_text)
         units = capacitors(netlist_text)
     except (TrimError, NetlistError, loopnets.NetlistError) as error:

@@ -34,9 +34,10 @@ def test_known_streams():
 def test_weighting_favours_the_middle():
     # ones only in the middle 64 of the 128 weighed bits: weight 3/4 of the total, not a plain 1/2
     bits = [0] * 16 + [0] * 32 + [1] * 64 + [0] * 32
-    assert density(bits) == pytest.approx(0.75, abs=0.01)
-    # warm-up bits never count
-    assert density([1] * 16 + [0] * 128) == 0
+    assert density(bits, count=128) == pytest.approx(0.75, abs=0.01)
+    # the same with the bench's 64 weighed bits, and warm-up bits never count
+    assert density([0] * 16 + [0] * 16 + [1] * 32 + [0] * 16) == pytest.approx(0.75, abs=0.02)
+    assert density([1] * 16 + [0] * 64) == 0
 
 
 def test_ideal_density_sign():

@@ -1,10 +1,13 @@
+import pathlib
+
 import numpy
 import pytest
 
 from measure.density import MeasureError
-from measure.wake import cycle_means, settled_after
+from measure.wake import cycle_means, running_mean, settled_after, settled_cycle
 
 PERIOD = 1e-8
+CASES = pathlib.Path(__file__).parent / "cases"
 
 
 def test_cycle_means_of_a_ramp_and_a_square():
@@ -51,3 +54,40 @@ def test_running_mean_of_a_step_and_its_edges():
     assert list(running_mean([1, 2, 3], 1)) == [1, 2, 3]
     with pytest.raises(MeasureError):
         running_mean([1, 2], 3)
+
+
+def square_ripple(count, amplitude=0.005, period=10):
+    """The cycle-to-cycle ripple that a bit pattern leaves on a level, a square wave of `period` cycles."""
+    return amplitude * numpy.sign(numpy.sin(2 * numpy.pi * numpy.arange(count) / period + 0.3))
+
+
+def test_settled_cycle_holds_against_the_bit_pattern_ripple():
+    # v2's common mode at tt and -0.8 of full scale dips to 1.377 V near cycle 30 and is back by cycle 37; the
+    # ripple that the bit pattern leaves then kept its 8-cycle mean outside a 10 mV band until cycle 76
+    series = numpy.loadtxt(CASES / "v2_cm_tt_m08.txt")
+    assert series[30] < 1.40 and abs(series[37] - series[-16:].mean()) < 0.01
+    assert settled_after(running_mean(series, 8), 0.01) + 8 > 70
+    assert 37 <= settled_cycle(series, 0.01, 8) <= 45
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_cycle_still_sees_a_late_level(sign):
+    # a level that moves by 50 mV at cycle 60 has not settled before it, whatever the ripple
+    series = numpy.where(numpy.arange(100) < 60, 0.0, sign * 0.05) + square_ripple(100)
+    assert 60 <= settled_cycle(series, 0.01, 8) <= 70
+    # inside the final stretch the ripple allowance is capped at the band, so the step is still seen
+    series = numpy.where(numpy.arange(100) < 90, 0.0, sign * 0.05) + square_ripple(100)
+    assert settled_cycle(series, 0.01, 8) >= 90
+
+
+def test_settled_cycle_of_a_quiet_level_is_one_window():
+    assert settled_cycle(numpy.full(60, 1.5), 0.01, 8) == 8
+
+
+def test_settled_cycle_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        settled_cycle(numpy.ones(20), 0.01, 8)
+    with pytest.raises(MeasureError):
+        settled_cycle(numpy.append(numpy.ones(60), numpy.nan), 0.01, 8)
+    with pytest.raises(MeasureError):
+        settled_cycle(numpy.ones(60), 0.0, 8)

@@ -2,10 +2,12 @@
 import importlib.util
 import os
 import pathlib
+import tomllib
 
 from trim.tester import write_spiceinit
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/ocadelta.limits.toml"
 
 
 def header(process="tt", res="typ", cap="typ", temp=27, vdd=3.3, seed=None, hbt="typ"):
@@ -57,3 +59,13 @@ def whole_folder(folder, header_text, extracted):
     text, views = whole_netlist(extracted)
     (folder / "cells.spice").write_text(text)
     return folder / "header.spice", folder / "cells.spice", views
+
+
+def corners():
+    """The specification's corners, each as the arguments of `header`."""
+    found = tomllib.loads(LIMITS.read_text()).get("corner")
+    if not found:
+        raise SystemExit(f"{LIMITS}: no corners")
+    return {corner["name"]: dict(process=corner["process"], res=corner.get("res", "typ"), cap=corner.get("cap", "typ"),
+                                 hbt=corner.get("hbt", "typ"), temp=corner["temp"], vdd=corner["vdd"])
+            for corner in found}

@@ -63,7 +63,7 @@ def loop_waves(work, out, vin, extracted):
     code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
     stop = modulator.COUNT_START + WAVE_CYCLES * modulator.PERIOD
     saves = {"waves.txt": "v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
-    modulator.simulate(modulator.write_deck(folder, header_path, netlist_path, 3.3, vin, code, stop, saves))
+    modulator.simulate(modulator.write_deck(folder, header_path, netlist_path, 3.3, [vin], code, stop, saves))
     time, (clock, dout, v1p, v1n, v2p, v2n) = read_wrdata(folder / "waves.txt", 6)
     keep = time >= modulator.COUNT_START
     time_ns = (time - modulator.COUNT_START) * 1e9

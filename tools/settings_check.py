@@ -1,57 +1,170 @@
 #!/usr/bin/env python3
-"""Whole modulator with integrator1 extracted, at every corner, at the bench's fast simulator settings and at the
-tighter reference settings, with the density, its difference and the run time of each.
+"""Each bench's cheaper settings beside the ones they replaced, at every corner, with figures and CPU time.
 
-This is the make target settings-check; it writes a CSV that is committed with the figures it holds. The corners
-are those of the specification's limits; the trim code comes from the trim procedure in each run, as in the bench.
+This is the make target settings-check; it writes a CSV that is committed with the figures it holds. The
+whole modulator's one run a corner (three inputs, 64 weighed cycles each, trapezoidal integration at reltol
+2e-3) is run beside three runs of one input with 128 weighed cycles, as the bench ran before, and beside the
+same sequence with gear at reltol 1e-3. Every deck with a `reference` parameter is run through signoff at
+reference=0 (its settings in CI) and reference=1 (the settings it was checked against).
 """
 import argparse
 import concurrent.futures
 import csv
 import pathlib
+import re
+import resource
+import subprocess
 import sys
 import tempfile
-import time
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.density import CYCLES, WARMUP, MeasureError  # noqa: E402
-from tools.kit import header, bench, whole_folder  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+from measure.density import CYCLES, MeasureError  # noqa: E402
+from tools.kit import bench, corners, header, whole_folder  # noqa: E402
 
-LIMITS = ROOT / "signoff/ocadelta.limits.toml"
-TYPICAL = "typ"
+CONFIG = "signoff/ocadelta.toml"
+INPUTS = (0.0, 0.3, -0.3)
+OLD_CYCLES = 128
+
+# deck benches with a reference setting, the figures compared, and the samples each runs
+DECKS = {
+    "clocks": (("window_ns", "nonoverlap_ns", "nonoverlap_max_ns", "early_late_ns", "early_late_max_ns",
+                "decision_margin_ns"), None),
+    "settling": (("t_settle_ns", "t_settle_p2_ns", "t_settle_p1_ns"), None),
+    "range": (("range1_v", "range2_v", "range1_half_v", "range2_half_v", "ratio1_small", "ratio2_start"), None),
+    "offset": (("offset_mv",), 5),
+    "trim": (("code", "itest_trimmed_ua", "error_pct", "untrimmed_error_pct", "drift_pct"), None),
+}
+THRESHOLD = ("comparator_offset_mv", "comparator_hysteresis_mv")
+AGAINST = {("modulator", "old"): f"one input a run, {OLD_CYCLES} weighed cycles",
+           ("modulator", "reference"): "the same sequence with gear at reltol 1e-3"}
 
 
-def corners():
-    """The specification's corners as header arguments."""
-    found = tomllib.loads(LIMITS.read_text())["corner"]
-    if not found:
-        raise SystemExit(f"{LIMITS}: no corners")
-    return {corner["name"]: dict(process=corner["process"], res=corner.get("res", TYPICAL), cap=corner.get("cap", TYPICAL),
-                                 hbt=corner.get("hbt", TYPICAL), temp=corner["temp"], vdd=corner["vdd"])
-            for corner in found}
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
-def one(corner, setting, arguments, folder, extracted, vin):
-    folder = pathlib.Path(folder) / f"{corner}_{setting}"
-    header_path, netlist_path, views = whole_folder(folder, header(**arguments), extracted)
-    modulator = bench("modulator")
-    options = {"fast": modulator.FAST, "reference": modulator.REFERENCE}[setting]
-    row = {"corner": corner, "setting": setting, "options": options, "extracted": " ".join(views) or "none"}
-    start = time.monotonic()
+def figures_of(log, names):
+    """The last value printed under each name in a log; a missing or garbled one is None."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^\s*{name}\s*=\s*(\S+)\s*$", log)
+        try:
+            found[name] = float(values[-1])
+        except (IndexError, ValueError):
+            found[name] = None
+    return found
+
+
+def deck_job(name, corner, reference, folder):
+    """One signoff sim of a deck bench at one corner and setting: one row a figure and sample."""
+    names, samples = DECKS[name]
+    out = pathlib.Path(folder) / f"{name}_{corner}_{reference}"
+    command = ["signoff", "sim", CONFIG, name, "--corner", corner, "--at", f"reference={reference}", "-j", "1",
+               "--out", str(out)]
+    if samples:
+        command += ["--samples", str(samples)]
+    before = cpu_seconds()
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    seconds = cpu_seconds() - before
+    logs = sorted((out / "spec" / name).glob("*/run.log")) + sorted((out / "spec" / name).glob("*/command.log"))
+    rows = []
+    for index, log in enumerate(logs):
+        values = figures_of(log.read_text(), names)
+        for figure, value in values.items():
+            rows.append({"part": name, "corner": corner, "case": f"sample {index + 1}" if samples else "",
+                         "figure": figure, "setting": "reference" if reference else "bench", "value": value,
+                         "cpu_s": seconds / max(len(logs), 1)})
+    if not logs:
+        rows.append({"part": name, "corner": corner, "case": "", "figure": "", "setting": str(reference), "value": None,
+                     "cpu_s": seconds, "note": f"no run log; signoff said {done.stdout[-300:]!r}"})
+    return rows
+
+
+def threshold_job(corner, arguments, reference, folder, extracted):
+    """The model's threshold deck at one corner and setting, trimmed as the parameter script trims."""
+    import trimmed
+    from trim import trim
+    from trim.tester import NgspiceTester
+    folder = pathlib.Path(folder) / f"threshold_{corner}_{reference}"
+    header_path, netlist_path, _ = whole_folder(folder, header(**arguments), extracted)
+    before = cpu_seconds()
+    code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
+    trimmed_seconds = cpu_seconds() - before
     try:
-        figures = modulator.run(header_path, netlist_path, folder, arguments["vdd"], vin,
-                                options=options)
+        log = trimmed.simulate(ROOT / "benches/threshold.sp", folder / "deck", header_path, netlist_path, code,
+                               parameters={"reference": reference})
+    except trimmed.DeckError as error:
+        log = str(error)
+    seconds = cpu_seconds() - before - trimmed_seconds
+    return [{"part": "threshold", "corner": corner, "case": "", "figure": figure,
+             "setting": "reference" if reference else "bench", "value": value, "cpu_s": seconds}
+            for figure, value in figures_of(log, THRESHOLD).items()]
+
+
+def modulator_job(corner, arguments, setting, folder, extracted):
+    """The whole modulator at one corner: the bench's sequence, its old single runs, or the sequence at gear."""
+    modulator = bench("modulator")
+    folder = pathlib.Path(folder) / f"modulator_{corner}_{setting}"
+    header_path, netlist_path, views = whole_folder(folder, header(**arguments), extracted)
+    rows, before = [], cpu_seconds()
+    try:
+        if setting == "old":
+            results = []
+            for index, vin in enumerate(INPUTS):
+                _, (result,) = modulator.run(header_path, netlist_path, folder / f"input{index}", arguments["vdd"],
+                                             [vin], cycles=OLD_CYCLES)
+                results.append(result)
+        else:
+            options = modulator.REFERENCE if setting == "reference" else modulator.FAST
+            _, results = modulator.run(header_path, netlist_path, folder, arguments["vdd"], list(INPUTS),
+                                       options=options)
+        note = ""
     except (modulator.BenchError, MeasureError) as error:
-        return row | {"code": "", "density": "", "seconds": "", "note": str(error)}
-    return row | {"code": f"{figures['code']:04b}", "density": f"{figures['density']:.4f}",
-                  "seconds": f"{time.monotonic() - start:.0f}", "note": ""}
+        results, note = [], str(error)
+    seconds = cpu_seconds() - before
+    for result in results:
+        for figure in ("density", "density_error"):
+            rows.append({"part": "modulator", "corner": corner, "case": f"input {result['vin']:+.1f}",
+                         "figure": figure, "setting": setting, "value": result[figure], "cpu_s": seconds / len(results)})
+    if note:
+        rows.append({"part": "modulator", "corner": corner, "case": "", "figure": "", "setting": setting,
+                     "value": None, "cpu_s": seconds, "note": note})
+    return rows
+
+
+def pair(rows):
+    """One line a part, corner, case, figure and check, with the bench's value beside the one it is checked against."""
+    def key(row):
+        return row["part"], row["corner"], row["case"], row["figure"]
+
+    def value(row):
+        return "" if row is None or row["value"] is None else f"{row['value']:.5g}"
+
+    bench_rows = {key(row): row for row in rows if row["setting"] == "bench" and row["figure"]}
+    checked = [row for row in rows if row["setting"] != "bench" or not row["figure"]]
+    lines = []
+    for row in checked:
+        base = bench_rows.get(key(row))
+        line = {"part": row["part"], "corner": row["corner"], "case": row["case"], "figure": row["figure"],
+                "against": AGAINST.get((row["part"], row["setting"]), "reference=1"), "bench": value(base),
+                "checked": value(row), "bench_cpu_s": f"{base['cpu_s']:.0f}" if base else "",
+                "checked_cpu_s": f"{row['cpu_s']:.0f}", "note": row.get("note", "") or (base or {}).get("note", "")}
+        if line["bench"] and line["checked"]:
+            line["difference"] = f"{float(line['bench']) - float(line['checked']):+.4g}"
+        lines.append(line)
+    paired = {key(row) for row in checked}
+    lines += [{"part": row["part"], "corner": row["corner"], "case": row["case"], "figure": row["figure"],
+               "bench": value(row), "note": "no run to check it against"}
+              for row in bench_rows.values() if key(row) not in paired]
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--vin", type=float, default=0.3, help="DC input, of full scale")
+    parser.add_argument("--parts", default="modulator,threshold," + ",".join(DECKS))
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--extracted", default=str(ROOT / "build/merged"))
     parser.add_argument("--out", default="doc/settings_check.csv")
@@ -59,28 +172,37 @@ def main():
     extracted = pathlib.Path(args.extracted)
     if not (extracted / "integrator1.spice").exists():
         raise SystemExit(f"{extracted}: no extraction of integrator1; run make extract")
+    parts = args.parts.split(",")
     found = corners()
     with tempfile.TemporaryDirectory() as folder, concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        jobs = [pool.submit(one, corner, setting, arguments, folder, extracted, args.vin)
-                for corner, arguments in found.items() for setting in ("reference", "fast")]
-        rows = [job.result() for job in jobs]
-    failed = any(row["note"] for row in rows)
-    for corner in found:
-        pair = {row["setting"]: row for row in rows if row["corner"] == corner}
-        if pair["fast"]["density"] and pair["reference"]["density"]:
-            difference = float(pair["fast"]["density"]) - float(pair["reference"]["density"])
-            pair["fast"]["difference"] = f"{difference:+.4f}"
+        jobs = []
+        if "modulator" in parts:
+            jobs += [pool.submit(modulator_job, corner, arguments, setting, folder, extracted)
+                     for corner, arguments in found.items() for setting in ("bench", "old", "reference")]
+        if "threshold" in parts:
+            jobs += [pool.submit(threshold_job, corner, arguments, reference, folder, extracted)
+                     for corner, arguments in found.items() for reference in (0, 1)]
+        for name in DECKS:
+            if name in parts:
+                chosen = ["tt"] if DECKS[name][1] else list(found)
+                jobs += [pool.submit(deck_job, name, corner, reference, folder)
+                         for corner in chosen for reference in (0, 1)]
+        rows = [row for job in jobs for row in job.result()]
+    lines = pair(rows)
+    fields = ["part", "corner", "case", "figure", "bench", "checked", "against", "difference", "bench_cpu_s",
+              "checked_cpu_s", "note"]
     with open(args.out, "w", newline="") as stream:
-        stream.write(f"# generated by tools/settings_check.py (make settings-check): whole modulator, DC input {args.vin} of "
-                     f"full scale, {CYCLES} weighed cycles after {WARMUP} of warm-up, {len(rows)} runs sharing {args.jobs} "
-                     "workers; difference is fast minus reference; seconds include the trim\n")
-        writer = csv.DictWriter(stream, fieldnames=["corner", "setting", "options", "extracted", "code", "density",
-                                                    "difference", "seconds", "note"])
+        stream.write(f"# generated by tools/settings_check.py (make settings-check): each bench's settings in CI (bench) "
+                     f"beside those it was checked against (checked), {args.jobs} workers sharing the machine; "
+                     f"difference is bench minus checked; CPU seconds are user plus system of the runs of each, "
+                     f"trim included except for threshold\n")
+        writer = csv.DictWriter(stream, fieldnames=fields, restval="")
         writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(f"{row['corner']} {row['setting']}: density {row['density'] or 'none'} "
-              f"{row.get('difference', '')} {row['seconds']} s {row['note']}")
+        writer.writerows(sorted(lines, key=lambda line: (line["part"], line["corner"], line["case"], line["figure"])))
+    failed = [line for line in lines if line["note"] or not line.get("bench") or not line.get("checked")]
+    for line in failed:
+        print(f"{line['part']} {line['corner']} {line['case']} {line['figure']}: no pair {line['note']}")
+    print(f"{len(lines)} pairs written to {args.out}, {len(failed)} without both figures")
     return 1 if failed else 0
 
 

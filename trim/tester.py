@@ -7,6 +7,12 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 OUTPUTS = {"itest": 10e-6, "iota1": 10e-6, "iota2": 10e-6 / 3, "icmp": 10e-6}
 
+# Each reading averages the outputs over WINDOW (seconds) after a 1 us supply ramp. The bias has started within
+# 0.3 us at every corner, and ITEST read from 3 us on equals the reading of REFERENCE_WINDOW, the window that
+# the first benches used, to the printed digit at tt; `make settings-check` records both at every corner.
+WINDOW = (8e-6, 10e-6)
+REFERENCE_WINDOW = (25e-6, 30e-6)
+
 # each bias output runs into the input diode of the block it feeds
 LOADS = {"iota1": ("ota", "XMREF"), "iota2": ("ota", "XMREF"), "icmp": ("comparator", "XMB")}
 
@@ -35,11 +41,11 @@ XDCMP d3 d3 0 0 {load_icmp}
 set num_threads=1
 save i(vitest) i(vaota1) i(vaota2) i(vacmp)
 option temp={temp}
-tran 20n {stop}u
-meas tran itest avg i(vitest) from={start}u to={stop}u
-meas tran iota1 avg i(vaota1) from={start}u to={stop}u
-meas tran iota2 avg i(vaota2) from={start}u to={stop}u
-meas tran icmp avg i(vacmp) from={start}u to={stop}u
+tran 20n {stop:g}
+meas tran itest avg i(vitest) from={start:g} to={stop:g}
+meas tran iota1 avg i(vaota1) from={start:g} to={stop:g}
+meas tran iota2 avg i(vaota2) from={start:g} to={stop:g}
+meas tran icmp avg i(vacmp) from={start:g} to={stop:g}
 .endc
 .end
 """
@@ -94,11 +100,12 @@ class NgspiceTester(Tester):
     outputs run into copies of the input diodes of the blocks they feed and are read too.
     """
 
-    def __init__(self, header, netlist, folder, vdd=3.3, temp=27.0, vtest=1.0):
+    def __init__(self, header, netlist, folder, vdd=3.3, temp=27.0, vtest=1.0, window=WINDOW):
         self.header, self.netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
         self.folder = pathlib.Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd, self.temp, self.vtest = vdd, temp, vtest
+        self.window = window
         self.loads = {f"load_{output}": input_device(*device) for output, device in LOADS.items()}
         self.code = None
         self.runs = 0
@@ -121,7 +128,7 @@ class NgspiceTester(Tester):
         deck = self.folder / f"reading{self.runs}.sp"
         deck.write_text(DECK.format(code=self.code, header=self.header, netlist=self.netlist, temp=self.temp,
                                     vdd=self.vdd, vtest=self.vtest, trim_sources=trim_sources(self.code, self.vdd, 1e-6),
-                                    start=25, stop=30, **self.loads))
+                                    start=self.window[0], stop=self.window[1], **self.loads))
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
                               timeout=600, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
         log = done.stdout + done.stderr
