@@ -2,6 +2,12 @@ comparator input offset, one mismatch sample by bisection
 .param vcm = 1.5
 .param tedge = 0.15n
 
+* reference=1 gives the original settings, which the faster ones were checked against
+.param reference=0
+.csparam reference={reference}
+* the inputs start at their operating point, so the LATCH edge need not wait
+.param tlatch={reference > 0 ? 5n : 0.3n}
+
 vsup vdd 0 {vdd}
 * master bias, trimmed by benches/trimmed.py before the run
 .param trim0=0 trim1=0 trim2=0 trim3=1
@@ -27,9 +33,9 @@ rsn srcn inn 5k
 cinp inp 0 0.5p
 cinn inn 0 0.5p
 
-* one LATCH edge at 5 ns from a 200 ohm driver
-vlat latsrc 0 pulse(0 {vdd} 5n {tedge} {tedge} 20n 40n)
-vp2 p2src 0 pulse({vdd} 0 5n {tedge} {tedge} 20n 40n)
+* one LATCH edge from a 200 ohm driver
+vlat latsrc 0 pulse(0 {vdd} {tlatch} {tedge} {tedge} 20n 40n)
+vp2 p2src 0 pulse({vdd} 0 {tlatch} {tedge} {tedge} 20n 40n)
 rlat latsrc latch 200
 rp2 p2src p2 200
 
@@ -48,20 +54,36 @@ cdnb dnb 0 100f
 set num_threads=1
 save y yb
 
-* bisection over +-50 mV, 14 steps to about 6 uV
+* run settings
+* The step limit stays at 10 ps, because 30 or 50 ps moved the offsets of some samples by 0.06 to 0.17 mV.
+* Y is read 2.1 ns after the LATCH edge, where an input 1.5 uV from the threshold had flipped it after
+* 1.35 ns at tt. noopiter skips the direct Newton attempt at each operating point, which always failed
+* here before gmin stepping found it.
+if reference > 0
+  let steps = 14
+  let tstop = 10n
+  let tread = 9.5n
+else
+  option noopiter
+  let steps = 11
+  let tstop = 2.5n
+  let tread = 2.4n
+end
+
+* bisection over +-50 mV, 11 steps to about 50 uV (14 to about 6 uV with reference=1)
 * The bounds live in the const plot, because destroy all removes every vector made in a tran plot.
 let low = -50m
 let high = 50m
 let step = 0
-while step < 14
+while step < steps
   let vd = (low + high) / 2
   let vp = 1.5 + vd / 2
   let vn = 1.5 - vd / 2
   alter vinp dc = vp
   alter vinn dc = vn
-  tran 10p 10n
-  meas tran yfinal find v(y) at=9.5n
-  meas tran ybfinal find v(yb) at=9.5n
+  tran 10p $&tstop
+  meas tran yfinal find v(y) at=$&tread
+  meas tran ybfinal find v(yb) at=$&tread
   if yfinal > ybfinal
     setplot const
     let high = vd

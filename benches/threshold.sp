@@ -10,6 +10,10 @@ Comparator threshold and hysteresis, a slow differential ramp up and then down t
 .param tedge = 0.15n
 .param tstart = 0.5u
 
+* reference=1 gives the original settings, which the faster ones were checked against
+.param reference=0
+.csparam reference={reference}
+
 * supplies through the DUT's ammeter
 vsup vdd 0 pwl(0 0 100n {vdd})
 vmeter vdd vdd_dut 0
@@ -58,7 +62,18 @@ cdnb dnb 0 100f
 .control
 set num_threads=1
 save latch y yb rampv inp inn vdd vmeter#branch
-tran 0.1n 1.8u
+
+* run settings
+* Trapezoidal integration at reltol 1e-3 with a 1 ns step limit gave the reference's thresholds at all
+* four corners in a quarter of the time. Gear at the same settings moved both ff_cold thresholds by a step,
+* and trap at reltol 5e-4 moved the falling one, as they lie close to ramp levels there.
+if reference > 0
+  tran 0.1n 1.8u
+else
+  option method=trap reltol=1e-3
+  tran 0.1n 1.8u 0 1n
+end
+
 meas tran vsupply find v(vdd) at=1u
 * decision n is taken at LATCH's rising edge n and held by the SR latch until the next one
 let n = 1

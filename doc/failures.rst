@@ -31,6 +31,16 @@ Integration window short at ss_hot
    The first run of those rows voided at ss_hot: the final-value measures asked for the last time point of the
    run (1.3 us), which ngspice's ``find ... at`` rejects as out of interval. They now read at 1.299 us.
 
+Clock rows moved by trapezoidal integration
+   To bring the clocks bench from 13 minutes a corner to a few, it was run at the whole circuit's settings
+   (trapezoidal, reltol 2e-3). At tt the window read 25 ps shorter and the phase-1 early-to-late delay 11 ps
+   longer than with gear at reltol 1e-4, against rows that hold by 15 ps at ff_cold. Gear at reltol 1e-3 moved
+   them by up to 4 ps. Trapezoidal integration with trtol=1 gave every figure within 1 ps at tt in about a
+   third of the time, and the bench now runs so, with its measured cycles from 0.78 us. With trtol=1 the start
+   from rest stopped on 'timestep too small' at ff_cold and ss_cold, where the references stood at their
+   levels at t = 0 while VDD ramped, so every source of the deck now ramps with VDD, as in the whole-circuit
+   bench. `make settings-check` records both settings at every corner.
+
 Measures in a control block
    ``meas ... val={vdd/2}`` and ``val=$&h`` are not accepted by ngspice inside ``.control``. The threshold is now
    set as a string variable (``set h = "$&half"``) and used as ``val=$h``.
@@ -76,6 +86,22 @@ OTA gain fault lost with the OTA drawn
    cell's. The layout script draws the OTA from the schematic's sizes, so the fault now rebuilds the layout and
    its extraction (``make extract``) after the patch, and the slip reaches the simulated OTA as it would on a
    chip.
+
+Steady-state test tripped by the bit pattern
+   At tt with a DC input of -0.8 of full scale the bench stopped with "the loop settled 77 cycles after the
+   ramp, after the count began at cycle 35", although the density was right (0.0993 against 0.1000). v2's
+   common mode dips to 1.377 V near cycle 30 and is back by cycle 37, but at that input its cycle means
+   ripple by about 5 mV with the bit pattern, and the 8-cycle running mean kept leaving the 10 mV band until
+   cycle 76. The band is now widened by the ripple that the running means keep over the final 16 cycles, at
+   most by the band itself, so that a level still moving near the end is still seen (measure/wake.py, tested
+   on the v2 record of that run in tests/cases). The loop then settled at cycle 41 at -0.8 of full scale,
+   still after the count began at cycle 36, so the count now starts at 0.7 us (cycle 45). `make wake-range`
+   records the wake-up over the input range at every corner (doc/wake_range.csv).
+
+List of inputs in sign-off's header
+   With the three inputs in one run, sign-off wrote the list into the header as ``.param vin_dc=0 0.3 -0.3``,
+   which ngspice can't read, and the first trim reading of the run stopped on it. The inputs reach the bench
+   through SIGNOFF_VIN_DC alone, so the bench drops that one line from its copy of the header.
 
 Integrators and OTA
 -------------------
