@@ -29,9 +29,9 @@ REFERENCES = {"vrefp": 2.0, "vrefn": 1.0, "vcm": 1.5}
 # first rising CLK edge (mid-supply, 0.1 ns into the pulse's edge) after COUNT_START, counted from CLOCK_START
 FIRST_EDGE = math.ceil((COUNT_START - CLOCK_START - 0.1e-9) / PERIOD)
 
-# steady state: the running mean of each level within these of its final value, beyond the ripple that the
-# bit pattern leaves on the final stretch (the supply current moves by 2.5 % with the bits, v1's common mode by
-# 10 mV at ff_cold and v2's by 5 mV at -0.8 of full scale)
+# steady state: the running mean of each level within these of its value over the weighed cycles, beyond the
+# ripple that the bit pattern leaves there (the supply current moves by 2.5 % with the bits, v1's common mode by
+# 10 mV at ff_cold, and v2's wanders by 10 to 15 mV at 0.8 of full scale)
 SETTLED = {"vcmi_v": ("relative", 0.01), "v1_cm_v": ("absolute", 0.01), "v2_cm_v": ("absolute", 0.01),
            "idd_ma": ("relative", 0.02)}
 WAKE_CYCLES = 8

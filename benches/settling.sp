@@ -1,5 +1,7 @@
 Integrator settling, integrator1 driving integrator2 at 48 MS/s on the real bias and clocks
 
+.param reference=0
+.csparam reference={reference}
 .param tc=150n tper=20.8333n ntest=28 ext=40n
 .param tk='tc + ntest*tper'
 
@@ -101,10 +103,24 @@ CWVC vcmi 0 50f
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(p1) v(p1d) v(p2) v(dn) v(vcmi) i(vsn1) i(vmb1) v(xi1.cmc) v(xi1.cmref)
-tran 50p 867.5n
+
+* run settings
+* reference=1 is gear at reltol 1e-4 with a 50 ps step limit, which gave the settling times of a 20 ps limit
+* within 0.01 ns at tt. Trapezoidal integration at reltol 1e-3 with a 0.1 ns limit gave the settling times of
+* reference=1 within 0.02 ns at all four corners in about a third of the time.
+* At ss_cold a pivot under the default pivtol made Sparse reorder into four times the fill-in and the run took
+* 1.7 times as long, so pivtol is lowered. KLU moved v2 ahead of the kick by 85 mV there and is left off.
+* Steps of a few ns outside the test cycles ended in 'timestep too small', so one limit holds for the whole run.
+* Both settings keep the 28 warm-up cycles, because starting the clock 12 cycles later moved vcmi at the test
+* by 20 mV and v2 ahead of the kick by 0.4 V at tt.
+if reference > 0
+  tran 50p 867.5n
+else
+  option method=trap reltol=1e-3 pivtol=1e-15
+  tran 0.1n 867.5n
+end
 
 * times of the test cycles, as in the .param lines
-* A 50 ps step limit gave the settling times of a 20 ps one within 0.01 ns at tt, in two thirds of the run time.
 let tper = 20.8333e-9
 let ext = 40e-9
 let tk = 150e-9 + 28 * tper

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before any circuit was drawn, and each fault that could be shown
 with a concrete case is kept here with its fix and the bench or run that covers it. A second reading of the plan
 added the cases D1 to D5, and a review of the changed plan (the decimator, the margin for extraction and the
-model) added R15 to R18. Nothing in this table eases a limit of the specification.
+model) added R15 to R18. A review of the CI budget for machines with two cores added R22, the one case of
+that round that concerns the specified loop. Nothing in this table eases a limit of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +153,13 @@ model) added R15 to R18. Nothing in this table eases a limit of the specificatio
      - The window floor of 9.2 ns holds at every corner, with at least 0.3 ns of non-overlap left at
        ff_cold.
      - clocks bench at every corner, rows clock_window (at least 9.2 ns), clock_nonoverlap (at least 0.3 ns) and the plan's bounds on the longest gap and the early-to-late delay, in the project's configuration
+   * - R22
+     - Twelve whole-circuit runs a CI (three inputs at four corners, each from its own power-up) took about
+       190 CPU-minutes of circuit alone, and the whole CI 498 CPU-minutes, which can't finish in two hours
+       on two cores.
+     - serious
+     - One whole-circuit run a corner takes the three inputs in turn after one power-up, each with 16
+       cycles of warm-up and 64 weighed cycles, and the block decks that cost most run at cheaper settings,
+       each checked once beside its old one at every corner. CI is held to 150 CPU-minutes for the
+       specified loop.
+     - `time bash .ci/run` on a clean clone (README), and doc/settings_check.csv (`make settings-check`)

@@ -92,11 +92,20 @@ Steady-state test tripped by the bit pattern
    ramp, after the count began at cycle 35", although the density was right (0.0993 against 0.1000). v2's
    common mode dips to 1.377 V near cycle 30 and is back by cycle 37, but at that input its cycle means
    ripple by about 5 mV with the bit pattern, and the 8-cycle running mean kept leaving the 10 mV band until
-   cycle 76. The band is now widened by the ripple that the running means keep over the final 16 cycles, at
-   most by the band itself, so that a level still moving near the end is still seen (measure/wake.py, tested
-   on the v2 record of that run in tests/cases). The loop then settled at cycle 41 at -0.8 of full scale,
-   still after the count began at cycle 36, so the count now starts at 0.7 us (cycle 45). `make wake-range`
-   records the wake-up over the input range at every corner (doc/wake_range.csv).
+   cycle 76. A first mend widened the band by the ripple that the running means keep over the last 16
+   cycles. The loop then settled at cycle 41, still after the count began at cycle 36, so the count now
+   starts at 0.7 us (cycle 45). `make wake-range` then failed at tt, -0.8, and at ff_cold, +0.8 (settled at
+   cycles 76 and 54): at large inputs the bit pattern makes v2's common mode wander by 10 to 15 mV over 20
+   cycles or more, longer than the 16 cycles that the ripple was read from. The ripple and the final value
+   now come from the last 64 cycles, the stretch that the density weighs, and the widening is at most the
+   band itself. A stretch whose two halves differ by more than the band counts as still moving, so a level
+   that steps by 30 mV anywhere in it is still seen (measure/wake.py, tested on the v2 records of both runs
+   in tests/cases).
+
+Repeated time point in a waveform record
+   The same wake-up runs stopped at tt, -0.5 of full scale, on "time does not increase": ngspice had written
+   one breakpoint twice at 1.5898 us, with values 0.06 mV apart. The reader now keeps the later of two points
+   at the same time and still refuses time that goes backwards.
 
 List of inputs in sign-off's header
    With the three inputs in one run, sign-off wrote the list into the header as ``.param vin_dc=0 0.3 -0.3``,

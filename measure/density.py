@@ -21,9 +21,14 @@ def read_wrdata(path, columns):
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * columns} columns")
     if not numpy.all(numpy.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not finite")
+    # ngspice can write a breakpoint twice at the same time; the later point stands
+    steps = numpy.diff(data[:, 0])
+    if numpy.any(steps < 0):
+        raise MeasureError(f"time in {path} goes backwards")
+    data = data[numpy.append(steps > 0, True)]
+    if data.shape[0] < 10:
+        raise MeasureError(f"{path} has {data.shape[0]} distinct time points")
     time = data[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise MeasureError(f"time in {path} does not increase")
     return time, [data[:, 2 * index + 1] for index in range(columns)]
 
 

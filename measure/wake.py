@@ -39,13 +39,14 @@ def running_mean(series, width):
     return numpy.convolve(series, numpy.ones(width) / width, mode="valid")
 
 
-def settled_cycle(series, band, width, last=16):
+def settled_cycle(series, band, width, last=64):
     """First cycle from which every mean of `width` consecutive cycles stays near the final value.
 
-    The final value is the mean of the last `last` cycles. The band is widened by the ripple that the means keep
-    inside that final stretch, which the bit pattern leaves at a steady input, but by no more than the band
-    itself, so a level that still moves near the end is not taken as ripple. Counted as in `settled_after`, one
-    cycle past the end of the first window that stays inside.
+    The final value is the mean of the last `last` cycles, the stretch that must be steady. The band is widened
+    by the ripple that the means keep inside that stretch, which the bit pattern leaves at a steady input, but
+    by no more than the band itself. A stretch whose halves differ by more than the band is still moving, and
+    gives the length of the series. Counted as in `settled_after`, one cycle past the end of the first window
+    that stays inside.
     """
     series = numpy.asarray(series, dtype=float)
     if series.size < last + width or not numpy.all(numpy.isfinite(series)):
@@ -53,8 +54,11 @@ def settled_cycle(series, band, width, last=16):
                            "or not finite")
     if not band > 0:
         raise MeasureError(f"band {band} is not positive")
+    stretch = series[-last:]
+    if abs(stretch[:last // 2].mean() - stretch[last // 2:].mean()) > band:
+        return series.size
     means = running_mean(series, width)
-    final = series[-last:].mean()
+    final = stretch.mean()
     ripple = numpy.abs(means[series.size - last:] - final).max()
     outside = numpy.nonzero(numpy.abs(means - final) > band + min(ripple, band))[0]
     return width if outside.size == 0 else int(outside[-1]) + 1 + width

@@ -80,3 +80,17 @@ def test_dout_between_rails_fails():
     time, clock, dout = waveform([1, 0] * 10)
     with pytest.raises(MeasureError):
         sample_bits(time, clock, dout * 0 + VDD / 2, VDD)
+
+
+def test_a_repeated_time_point_keeps_the_later_one_and_a_backward_one_fails(tmp_path):
+    rows = [f"{n}e-9 {n} {n}e-9 {2 * n}" for n in range(20)]
+    rows.insert(8, "7e-9 70 7e-9 140")
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("\n".join(rows))
+    time, (first, second) = read_wrdata(repeated, 2)
+    assert time.size == 20 and first[7] == 70 and second[7] == 140 and first[8] == 8
+    rows[8] = "6.5e-9 65 6.5e-9 130"
+    backward = tmp_path / "backward.txt"
+    backward.write_text("\n".join(rows))
+    with pytest.raises(MeasureError):
+        read_wrdata(backward, 2)

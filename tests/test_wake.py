@@ -61,33 +61,34 @@ def square_ripple(count, amplitude=0.005, period=10):
     return amplitude * numpy.sign(numpy.sin(2 * numpy.pi * numpy.arange(count) / period + 0.3))
 
 
-def test_settled_cycle_holds_against_the_bit_pattern_ripple():
-    # v2's common mode at tt and -0.8 of full scale dips to 1.377 V near cycle 30 and is back by cycle 37; the
-    # ripple that the bit pattern leaves then kept its 8-cycle mean outside a 10 mV band until cycle 76
-    series = numpy.loadtxt(CASES / "v2_cm_tt_m08.txt")
-    assert series[30] < 1.40 and abs(series[37] - series[-16:].mean()) < 0.01
-    assert settled_after(running_mean(series, 8), 0.01) + 8 > 70
-    assert 37 <= settled_cycle(series, 0.01, 8) <= 45
+@pytest.mark.parametrize("case", ["v2_cm_tt_m08.txt", "v2_cm_ff_cold_p08.txt"])
+def test_settled_cycle_holds_against_the_bit_pattern_ripple(case):
+    # At -0.8 of full scale (tt) and +0.8 (ff_cold) v2's common mode dips by 50 to 80 mV near cycle 30 and is
+    # back by cycle 40, after which the bit pattern makes it wander by 10 to 15 mV over 20 cycles or more.
+    # Against a 10 mV band alone those runs settled at cycles 76 and 54, after their count began at 45.
+    series = numpy.loadtxt(CASES / case)
+    assert series.size == 109 and series[25:35].min() < series[-64:].mean() - 0.04
+    assert settled_after(running_mean(series, 8), 0.01) + 8 > 45
+    assert 36 <= settled_cycle(series, 0.01, 8) <= 45
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_settled_cycle_still_sees_a_late_level(sign):
-    # a level that moves by 50 mV at cycle 60 has not settled before it, whatever the ripple
-    series = numpy.where(numpy.arange(100) < 60, 0.0, sign * 0.05) + square_ripple(100)
-    assert 60 <= settled_cycle(series, 0.01, 8) <= 70
-    # inside the final stretch the ripple allowance is capped at the band, so the step is still seen
-    series = numpy.where(numpy.arange(100) < 90, 0.0, sign * 0.05) + square_ripple(100)
-    assert settled_cycle(series, 0.01, 8) >= 90
+@pytest.mark.parametrize("step_at", [45, 60, 75, 90, 100])
+def test_settled_cycle_still_sees_a_late_level(sign, step_at):
+    # a level that moves by 30 mV anywhere in the last 64 of 109 cycles has not settled before it
+    series = numpy.where(numpy.arange(109) < step_at, 0.0, sign * 0.03) + square_ripple(109)
+    assert settled_cycle(series, 0.01, 8) >= step_at
 
 
 def test_settled_cycle_of_a_quiet_level_is_one_window():
-    assert settled_cycle(numpy.full(60, 1.5), 0.01, 8) == 8
+    assert settled_cycle(numpy.full(80, 1.5), 0.01, 8) == 8
+    assert settled_cycle(1.5 + square_ripple(80), 0.01, 8) == 8
 
 
 def test_settled_cycle_refuses_bad_input():
     with pytest.raises(MeasureError):
-        settled_cycle(numpy.ones(20), 0.01, 8)
+        settled_cycle(numpy.ones(70), 0.01, 8)
     with pytest.raises(MeasureError):
-        settled_cycle(numpy.append(numpy.ones(60), numpy.nan), 0.01, 8)
+        settled_cycle(numpy.append(numpy.ones(80), numpy.nan), 0.01, 8)
     with pytest.raises(MeasureError):
-        settled_cycle(numpy.ones(60), 0.0, 8)
+        settled_cycle(numpy.ones(80), 0.0, 8)
