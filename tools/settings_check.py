@@ -63,19 +63,19 @@ def deck_job(name, corner, reference, folder):
     out = pathlib.Path(folder) / f"{name}_{corner}_{reference}"
     command = ["signoff", "sim", CONFIG, name, "--corner", corner, "--at", f"reference={reference}", "-j", "1",
                "--out", str(out)]
-    if samples:
-        command += ["--samples", str(samples)]
+    command += ["--samples", str(samples or 0)]
     before = cpu_seconds()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     seconds = cpu_seconds() - before
     logs = sorted((out / "spec" / name).glob("*/run.log")) + sorted((out / "spec" / name).glob("*/command.log"))
     rows = []
-    for index, log in enumerate(logs):
-        values = figures_of(log.read_text(), names)
-        for figure, value in values.items():
-            rows.append({"part": name, "corner": corner, "case": f"sample {index + 1}" if samples else "",
-                         "figure": figure, "setting": "reference" if reference else "bench", "value": value,
-                         "cpu_s": seconds / max(len(logs), 1)})
+    for log in logs:
+        # each run folder is named by its corner and its `at` values, such as ss_hot_vdd_3.6_reference_1.0
+        case = re.sub(rf"^{corner}_?|_?reference_[0-9.]+", "", log.parent.name).replace("_", " ")
+        for figure, value in figures_of(log.read_text(), names).items():
+            rows.append({"part": name, "corner": corner, "case": case, "figure": figure,
+                         "setting": "reference" if reference else "bench", "value": value,
+                         "cpu_s": seconds / len(logs)})
     if not logs:
         rows.append({"part": name, "corner": corner, "case": "", "figure": "", "setting": str(reference), "value": None,
                      "cpu_s": seconds, "note": f"no run log; signoff said {done.stdout[-300:]!r}"})
@@ -92,8 +92,9 @@ def threshold_job(corner, arguments, reference, folder, extracted):
     before = cpu_seconds()
     code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
     trimmed_seconds = cpu_seconds() - before
+    # the deck runs in the folder that holds the kit's models for ngspice
     try:
-        log = trimmed.simulate(ROOT / "benches/threshold.sp", folder / "deck", header_path, netlist_path, code,
+        log = trimmed.simulate(ROOT / "benches/threshold.sp", folder, header_path, netlist_path, code,
                                parameters={"reference": reference})
     except trimmed.DeckError as error:
         log = str(error)
