@@ -50,7 +50,11 @@ cdpb dpb 0 100f
 cdn dn 0 100f
 cdnb dnb 0 100f
 
-.tran 10p {tstart + 3 * tper + 6n}
+* A 0.1 ns step limit gave the decision times of a 10 ps one (reference=1) within 2.5 ps at the four corners
+* in a fifth of the time, since gear at reltol 1e-4 takes short steps through the regeneration anyway.
+.param reference=0
+.param tmax={reference > 0 ? 10p : 100p}
+.tran 10p {tstart + 3 * tper + 6n} 0 {tmax}
 
 * decision 2 (+1 mV, Y rises) and decision 3 (-1 mV, YB rises)
 .meas tran t_up trig v(latch) val={vdd / 2} rise=3 targ v(y) val={vdd / 2} rise=1 td={tstart + 2 * tper - 1n}

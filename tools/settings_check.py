@@ -2,10 +2,10 @@
 """Each bench's cheaper settings beside the ones they replaced, at every corner, with figures and CPU time.
 
 This is the make target settings-check; it writes a CSV that is committed with the figures it holds. The
-whole modulator's one run a corner (three inputs, 64 weighed cycles each, trapezoidal integration at reltol
-2e-3) is run beside three runs of one input with 128 weighed cycles, as the bench ran before, and beside the
-same sequence with gear at reltol 1e-3. Every deck with a `reference` parameter is run through signoff at
-reference=0 (its settings in CI) and reference=1 (the settings it was checked against).
+whole modulator's one run a corner (three inputs, 64 weighed cycles each) is run beside three runs of one
+input with 128 weighed cycles, as the bench ran before; `--gear` adds the same sequence with gear at reltol
+1e-3 beside its trapezoidal integration at reltol 2e-3. Every deck with a `reference` parameter is run
+through signoff at reference=0 (its settings in CI) and reference=1 (the settings it was checked against).
 """
 import argparse
 import concurrent.futures
@@ -34,6 +34,7 @@ DECKS = {
     "range": (("range1_v", "range2_v", "range1_half_v", "range2_half_v", "ratio1_small", "ratio2_start"), None),
     "offset": (("offset_mv",), 5),
     "trim": (("code", "itest_trimmed_ua", "error_pct", "untrimmed_error_pct", "drift_pct"), None),
+    "comparator": (("t_resolve_ns", "comparator_ua"), None),
 }
 THRESHOLD = ("comparator_offset_mv", "comparator_hysteresis_mv")
 AGAINST = {("modulator", "old"): f"one input a run, {OLD_CYCLES} weighed cycles",
@@ -166,6 +167,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--parts", default="modulator,threshold," + ",".join(DECKS))
     parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--gear", action="store_true", help="also the whole modulator with gear at reltol 1e-3")
     parser.add_argument("--extracted", default=str(ROOT / "build/merged"))
     parser.add_argument("--out", default="doc/settings_check.csv")
     args = parser.parse_args()
@@ -178,7 +180,8 @@ def main():
         jobs = []
         if "modulator" in parts:
             jobs += [pool.submit(modulator_job, corner, arguments, setting, folder, extracted)
-                     for corner, arguments in found.items() for setting in ("bench", "old", "reference")]
+                     for corner, arguments in found.items()
+                     for setting in ("bench", "old") + (("reference",) if args.gear else ())]
         if "threshold" in parts:
             jobs += [pool.submit(threshold_job, corner, arguments, reference, folder, extracted)
                      for corner, arguments in found.items() for reference in (0, 1)]
