@@ -48,6 +48,14 @@ def bench(name):
     return module
 
 
+def extraction(folder):
+    """The folder of merged extractions that `make extract` writes, which must hold integrator1's."""
+    folder = pathlib.Path(folder)
+    if not (folder / "integrator1.spice").exists():
+        raise SystemExit(f"{folder}: no extraction of integrator1; run make extract")
+    return folder
+
+
 def whole_folder(folder, header_text, extracted):
     """A run folder for the whole-circuit bench: the kit's models, the header and the netlist of whole_netlist.
 

@@ -20,7 +20,7 @@ import tempfile
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, MeasureError  # noqa: E402
-from tools.kit import bench, corners, header, whole_folder  # noqa: E402
+from tools.kit import bench, corners, extraction, header, whole_folder  # noqa: E402
 
 CONFIG = "signoff/ocadelta.toml"
 INPUTS = (0.0, 0.3, -0.3)
@@ -105,19 +105,16 @@ def threshold_job(corner, arguments, reference, folder, extracted):
             for figure, value in figures_of(log, THRESHOLD).items()]
 
 
-def modulator_job(corner, arguments, setting, folder, extracted):
-    """The whole modulator at one corner: the bench's sequence, its old single runs, or the sequence at gear."""
+def modulator_job(corner, arguments, setting, folder, extracted, vin=None):
+    """The whole modulator at one corner: the bench's sequence, one input as it ran before, or the sequence at
+    gear."""
     modulator = bench("modulator")
-    folder = pathlib.Path(folder) / f"modulator_{corner}_{setting}"
+    folder = pathlib.Path(folder) / f"modulator_{corner}_{setting}{'' if vin is None else f'_{vin:+.1f}'}"
     header_path, netlist_path, views = whole_folder(folder, header(**arguments), extracted)
     rows, before = [], cpu_seconds()
     try:
         if setting == "old":
-            results = []
-            for index, vin in enumerate(INPUTS):
-                _, (result,) = modulator.run(header_path, netlist_path, folder / f"input{index}", arguments["vdd"],
-                                             [vin], cycles=OLD_CYCLES)
-                results.append(result)
+            _, results = modulator.run(header_path, netlist_path, folder, arguments["vdd"], [vin], cycles=OLD_CYCLES)
         else:
             options = modulator.REFERENCE if setting == "reference" else modulator.FAST
             _, results = modulator.run(header_path, netlist_path, folder, arguments["vdd"], list(INPUTS),
@@ -129,7 +126,8 @@ def modulator_job(corner, arguments, setting, folder, extracted):
     for result in results:
         for figure in ("density", "density_error"):
             rows.append({"part": "modulator", "corner": corner, "case": f"input {result['vin']:+.1f}",
-                         "figure": figure, "setting": setting, "value": result[figure], "cpu_s": seconds / len(results)})
+                         "figure": figure, "setting": setting, "value": result[figure],
+                         "cpu_s": seconds / len(results)})
     if note:
         rows.append({"part": "modulator", "corner": corner, "case": "", "figure": "", "setting": setting,
                      "value": None, "cpu_s": seconds, "note": note})
@@ -171,9 +169,7 @@ def main():
     parser.add_argument("--extracted", default=str(ROOT / "build/merged"))
     parser.add_argument("--out", default="doc/settings_check.csv")
     args = parser.parse_args()
-    extracted = pathlib.Path(args.extracted)
-    if not (extracted / "integrator1.spice").exists():
-        raise SystemExit(f"{extracted}: no extraction of integrator1; run make extract")
+    extracted = extraction(args.extracted)
     parts = args.parts.split(",")
     found = corners()
     with tempfile.TemporaryDirectory() as folder, concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
@@ -181,7 +177,9 @@ def main():
         if "modulator" in parts:
             jobs += [pool.submit(modulator_job, corner, arguments, setting, folder, extracted)
                      for corner, arguments in found.items()
-                     for setting in ("bench", "old") + (("reference",) if args.gear else ())]
+                     for setting in ("bench",) + (("reference",) if args.gear else ())]
+            jobs += [pool.submit(modulator_job, corner, arguments, "old", folder, extracted, vin)
+                     for corner, arguments in found.items() for vin in INPUTS]
         if "threshold" in parts:
             jobs += [pool.submit(threshold_job, corner, arguments, reference, folder, extracted)
                      for corner, arguments in found.items() for reference in (0, 1)]

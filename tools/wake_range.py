@@ -14,7 +14,7 @@ import time
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, MeasureError  # noqa: E402
-from tools.kit import bench, corners, header, whole_folder  # noqa: E402
+from tools.kit import bench, corners, extraction, header, whole_folder  # noqa: E402
 
 INPUTS = (-0.8, -0.5, 0.0, 0.5, 0.8)
 
@@ -43,9 +43,7 @@ def main():
     parser.add_argument("--extracted", default=str(ROOT / "build/merged"))
     parser.add_argument("--out", default="doc/wake_range.csv")
     args = parser.parse_args()
-    extracted = pathlib.Path(args.extracted)
-    if not (extracted / "integrator1.spice").exists():
-        raise SystemExit(f"{extracted}: no extraction of integrator1; run make extract")
+    extracted = extraction(args.extracted)
     found = corners()
     chosen = {name: found[name] for name in args.corners.split(",")}
     with tempfile.TemporaryDirectory() as folder, concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
