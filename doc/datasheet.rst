@@ -66,13 +66,14 @@ and 50 ohm for the block benches), and the references through 20 ohm with 100 pF
 Performance
 -----------
 
-Every extracted and model figure below comes from one run of `.ci/run` on a clean clone of commit 0e99e1b
+Every extracted and model figure below comes from one run of `.ci/run` on a clean clone of commit 3b26e10
 with an empty HOME (run A), and each is the worst of the four corners, at the corner named. "Extracted" means
 that the bench held integrator1 and the OTA as Magic's capacitance-only extraction of the drawn cells; every
 other block in those benches is its schematic, with the top's estimated wires between blocks. The rows on
 blocks that are not drawn (bias, comparator) are schematic figures of the same run. The schematic column of
 the OTA and settling rows comes from `signoff sim signoff/ocadelta.toml ota settling --schematic` on the
-circuits of commit 0e99e1b (run B), with every cell's schematic and its estimated wire loads. The OTA's DC
+circuits of commit 0e99e1b (run B, at the benches' settings of that commit), with every cell's schematic and
+its estimated wire loads. The OTA's DC
 gain is the same in both views, since the extraction holds capacitance only; the extraction lowers the
 feedback factor and adds load, which slows settling by about 0.8 ns and lowers the crossover, so the
 differential phase margin rises by about 2 degrees (69.4 against 71.8 degrees at ff_cold).
@@ -140,7 +141,7 @@ The model column gives what the model was given or gave at that corner (sndr ben
      - at most 9 ns
      - 6.80 ns
      - 7.58 ns
-     - step error 0.13 %
+     - step error 0.10 %
      - ss_hot, phase 2
    * - Comparator, 1 mV resolved
      - at most 3 ns
@@ -157,13 +158,13 @@ The model column gives what the model was given or gave at that corner (sndr ben
    * - Density error, whole circuit, at typical
      - at most 0.02
      -
-     - 0.0010
+     - 0.0015
      -
      - tt, -0.3 of full scale
    * - Density error, whole circuit, every corner
      - at most 0.02
      -
-     - 0.0014
+     - 0.0025
      -
      - ff_cold, -0.3 of full scale
    * - Power from VDD and the references
@@ -176,14 +177,14 @@ The model column gives what the model was given or gave at that corner (sndr ben
      - at most 0.02
      -
      -
-     - 0.0017
+     - 0.0028
      - ff_cold, -0.3 of full scale
    * - Peak SNDR in 1 MHz, kT/C and OTA noise included
      - at least 56 dB
      -
      -
-     - 50.83 dB, not met
-     - tt
+     - 50.65 dB, not met
+     - ss_cold
    * - Decimator testbench, failed checks
      - 0
      - RTL: 0
@@ -217,23 +218,45 @@ The model column gives what the model was given or gave at that corner (sndr ben
 
 The project adds rows of its own on the clock generator's timing (from the plan's timing table), on OTA1's
 output range and on the leak that the model is given. All are met in run A: the integration window is at
-least 9.325 ns (ss_hot, floor 9.2 ns), the non-overlap between phases 0.315 to 0.561 ns (0.3 to 0.6 ns), the
-early-to-late delay 0.221 to 0.384 ns (0.2 to 0.5 ns), OTA1's output range 0.940 V a side at ss_hot (at least
-0.9 V), OTA2's 1.138 V a side (reported), and integrator1's leak in the model 0.043 % a cycle at ss_cold (at
-most 0.0887 %, the leak of a 55 dB OTA).
+least 9.324 ns (ss_hot, floor 9.2 ns), the non-overlap between phases 0.315 to 0.561 ns (0.3 to 0.6 ns), the
+early-to-late delay 0.221 to 0.385 ns (0.2 to 0.5 ns), OTA1's output range 0.940 V a side at ss_hot (at least
+0.9 V), OTA2's 1.139 V a side (reported), and integrator1's leak in the model 0.043 % a cycle at ss_cold (at
+most 0.0887 %, the leak of a 55 dB OTA). The whole circuit runs once a corner through the DC inputs 0, +0.3
+and -0.3 of full scale in turn, after one power-up, with 16 cycles of warm-up and 64 weighed cycles each, and
+its run log gives each input's figures on a line of its own. The worst input was -0.3 of full scale at tt and
+ff_cold and +0.3 at ss_cold (density error 0.0013, model against transistors 0.0019), and the two tied at
+ss_hot (0.0006).
 
-**Power at each corner.** From VDD and the three references, with a DC input of 0 (run A): 7.20 mW at tt,
-6.78 mW at ss_hot, 5.49 mW at ss_cold and 8.16 mW at ff_cold. The specification's limit applies at typical.
+**Power at each corner.** From VDD and the three references, over the weighed cycles of the zero input (run A):
+7.20 mW at tt, 6.77 mW at ss_hot, 5.49 mW at ss_cold and 8.16 mW at ff_cold. The specification's limit applies at typical.
 VDD alone draws 2.18, 2.25, 1.82 and 2.26 mA.
 
 **Wake-up.** From the end of a 0.1 us supply ramp, with the references, VCM, the input and the trim pins
-ramped with VDD, the loop reaches its steady state (8-cycle running means of VCMI within 1 %, of both
-integrators' common modes within 10 mV and of the supply current within 2 % of their final values) in
-0.52 us at ff_cold to 0.65 us at ss_hot (run A, whole circuit).
+ramped with VDD, the loop reaches its steady state when the 8-cycle running means of VCMI stay within 1 %, of
+both integrators' common modes within 10 mV and of the supply current within 2 % of their values over the
+weighed cycles. Each band is widened by the ripple that the bit pattern leaves on those means over the weighed
+cycles, at most to twice its width, because at large inputs v2's common mode wanders by 10 to 15 mV with the
+pattern. `make wake-range` runs the whole circuit from its own power-up at five DC inputs at every corner
+(doc/wake_range.csv, on the circuits and benches of commit 6fc955b):
 
-**Levels at the test.** Each whole-circuit run prints its levels at the first weighed cycle beside their
-final values. At ss_hot, +0.3 of full scale, VCMI was 0.998 V against 1.000 V, v1's common mode 1.489 V
-against 1.492 V and the supply current 2.153 mA against 2.171 mA (run A).
+=========  ========  ========  ========  ========  ========
+Corner     -0.8      -0.5      0         +0.5      +0.8
+=========  ========  ========  ========  ========  ========
+tt         0.833 us  0.604 us  0.542 us  0.542 us  0.542 us
+ss_hot     0.646 us  0.646 us  0.646 us  0.646 us  0.646 us
+ss_cold    0.854 us  0.583 us  0.583 us  0.583 us  0.750 us
+ff_cold    0.521 us  0.500 us  0.521 us  0.583 us  0.813 us
+=========  ========  ========  ========  ========  ========
+
+The whole-circuit bench counts bits from the first clock edge after 0.7 us and weighs them from 16 cycles
+later, 0.94 us after the ramp, so the slowest case (ss_cold, -0.8 of full scale) has settled 4 cycles before
+the weighed cycles begin. At large inputs the loop takes longer because v2's common mode dips by 50 to 80 mV
+while the integrators first come into range, and it is back about 10 cycles later.
+
+**Levels at the test.** Each whole-circuit run prints, for every input, its levels at the first weighed cycle
+beside their means over that input's last 16 cycles. At ss_hot, at the zero input that the run starts with,
+VCMI was 1.000 V against 1.000 V, v1's common mode 1.496 V against 1.493 V and the supply current 2.179 mA
+against 2.164 mA (run A).
 
 **Offset with mismatch.** `make offset-spread` runs the whole circuit at tt with a DC input of 0 on five fixed-seed mismatch samples, with
 integrator1 extracted. Its run on the circuits of commit 0e99e1b, recorded in doc/offset_spread.csv, gave
@@ -290,14 +313,14 @@ white sample a cycle from a seeded $dist_normal. The model was given, at each co
      - 0.043 / 0.116
      - 0.037 / 0.093
    * - step error, integrator1 / 2 (%)
-     - 0.023 / 0.130
-     - 0.127 / 1.438
-     - -0.065 / 0.823
-     - 0.059 / -0.764
+     - 0.052 / -0.095
+     - 0.098 / 1.369
+     - -0.135 / 0.352
+     - 0.063 / -0.765
    * - clipping, v1 / v2 differential (V)
      - 2.28 / 2.56
      - 1.88 / 2.28
-     - 2.31 / 2.56
+     - 2.31 / 2.55
      - 2.43 / 2.64
    * - comparator offset / memory (mV)
      - 0 / -0.7
@@ -325,12 +348,12 @@ With these, the model's peak SNDR was:
 ======================================  ========  ========  ========  ========
 Figure                                  tt        ss_hot    ss_cold   ff_cold
 ======================================  ========  ========  ========  ========
-peak SNDR, 150.9 kHz, seed 1 (dB)       50.83     50.84     51.17     50.98
-level at the peak (dBFS)                -3.0      -2.5      -2.5      -2.5
-in-band noise at the peak (dBFS)        -53.84    -53.34    -53.68    -53.48
-the same, noise sources off (dBFS)      -53.70    -53.22    -53.27    -53.45
+peak SNDR, 150.9 kHz, seed 1 (dB)       51.12     50.87     50.65     51.06
+level at the peak (dBFS)                -3.0      -4.0      -3.0      -2.5
+in-band noise at the peak (dBFS)        -54.13    -54.88    -53.66    -53.56
+the same, noise sources off (dBFS)      -53.31    -54.04    -53.46    -53.51
 peak with ideal parts (dB)              50.51     50.50     50.50     50.61
-mean peak, 3 tones and 4 seeds (dB)     50.82     50.57     50.69     50.80
+mean peak, 3 tones and 4 seeds (dB)     50.73     50.43     50.59     50.80
 ======================================  ========  ========  ========  ========
 
 The circuit's imperfections and its noise move the peak by well under a dB, in either direction, and the
@@ -410,6 +433,63 @@ Timed on the final layout with the flow's extracted parasitics, 12 % more wire c
 corner (1.08 V, 125 C) and 12 % less at the fast one (1.32 V, -40 C), and a derate of 1.05 late and 0.95
 early, the worst setup slack is 8.36 ns (slow) and the worst hold slack 0.105 ns (fast). The flow took
 480 s in run A.
+
+Simulation settings
+-------------------
+
+Every ngspice run uses one thread. To keep CI within its CPU budget, the benches that cost most run at
+cheaper settings than those they were first built with, and each was run once beside its old setting at every
+corner (`make settings-check`, doc/settings_check.csv, which also holds the CPU seconds of both). The whole
+circuit's integration (trapezoidal at reltol 2e-3 against gear at reltol 1e-3) was compared at every corner
+by the settings check of commit 17529f2, within 0.0010 in density; `--gear` runs that comparison again on the
+new sequence, which was not done here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 28 30
+
+   * - Bench
+     - Setting in CI
+     - Checked against
+     - Largest difference, four corners
+   * - whole circuit
+     - one power-up, then 0, +0.3 and -0.3 of full scale in turn, 64 weighed cycles each
+     - each input from its own power-up with 128 weighed cycles, as before
+     - 0.0013 in density (ff_cold and ss_hot, +0.3); density error at most 0.0025 against 0.0012 before
+       (ff_cold, -0.3)
+   * - clocks
+     - trapezoidal, reltol 2e-3, trtol 1, 0.5 ns step limit, ten cycles from 0.78 us
+     - gear, reltol 1e-4, 0.1 ns, ten cycles from 0.99 us
+     - 1.1 ps on every clock row (early to late at tt); 14 ps on the decision margin at ss_cold, which is
+       not a row
+   * - settling
+     - trapezoidal, reltol 1e-3, 0.1 ns, pivtol 1e-15
+     - gear, reltol 1e-4, 50 ps
+     - 0.002 ns on the row (ss_hot, phase 2), 0.015 ns in phase 1 (ss_hot)
+   * - range
+     - trapezoidal, reltol 2e-3, 0.5 ns
+     - gear, reltol 1e-3, 0.2 ns
+     - 3.5 mV on OTA2's knee and 2.2 mV on OTA1's, 0.5 % on integrator2's first ramp step (ss_cold)
+   * - comparator
+     - gear, reltol 1e-4, 0.1 ns step limit
+     - the same with a 10 ps limit
+     - 2.4 ps on the decision time (ss_hot)
+   * - offset
+     - LATCH at 0.3 ns, 11 bisection steps, each run 2.5 ns long
+     - LATCH at 5 ns, 14 steps, 10 ns
+     - 0.021 mV (five samples at tt)
+   * - threshold
+     - trapezoidal, reltol 1e-3, 1 ns
+     - gear, reltol 1e-4, 0.1 ns
+     - none, the same thresholds at every corner
+   * - trim readings
+     - each output averaged from 8 to 10 us
+     - 25 to 30 us
+     - none, the same codes and figures to the printed digit
+
+Integrator2's first ramp step feeds the model's settling error of integrator2, which moves the model's
+density by far less than its 0.02 agreement limit. The clock rows hold by 15 ps at ff_cold, so the clocks bench
+keeps trtol 1: at the default of 7 the window read 25 ps short at tt.
 
 Crossed corners
 ---------------
@@ -537,8 +617,8 @@ itself settled, clocked and resolved there. The cause and the mend are in the re
 What is not met
 ---------------
 
-The peak SNDR row is not met. The model peaks at 50.83 dB at tt and 51.17 dB at ss_cold, against the
-specification's 56 dB. The analysis in the SNDR record shows that the loop that the specification describes
+The peak SNDR row is not met. The model peaks at 50.65 dB at ss_cold and 51.12 dB at tt (run A), against
+the specification's 56 dB. The analysis in the SNDR record shows that the loop that the specification describes
 (second order, 1 bit, OSR 24, no feedforward and no resonator) peaks at 50.2 to 50.6 dB with ideal parts at
 every DAC ratio from 2 to 2.5. Three recorded attempts on the DAC ratio and the scaling of integrator2 moved
 the peak by less than a dB. The row stays on the pending list as out of reach by analysis and three

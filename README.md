@@ -31,12 +31,14 @@ block simulations at each corner, and rtl/ocadelta_decimator.sv is the decimator
 
 [The datasheet](doc/datasheet.rst) has every row of the specification with its limit and its figure per
 view (schematic, extracted, model), the model's parameters at each corner, the power at each corner, the
-wake-up time, the offset with mismatch, the decimator's figures and the main curves. Its figures come from one
-run of `.ci/run` on a clean clone of commit 0e99e1b, with a copy of the shared folder beside it and an empty
-HOME, which took 2997 s (49 min 57 s) on eight cores. `signoff run signoff/integrator1.toml` ended SIGNOFF
-PASS and `signoff run signoff/ocadelta.toml` SIGNOFF OPEN: every row is met except the peak SNDR, which is on
-the pending list, and all five planted faults were caught, the OTA cascode bias slip both on the OTA's gain
-and on the leak that the model is given. The 121 pytest tests passed.
+wake-up time over the input range, the offset with mismatch, the decimator's figures, the simulator settings
+and the main curves. Its figures come from one run of `.ci/run` on a clean clone of commit 3b26e10, with a
+copy of the shared folder beside it and an empty HOME, on eight cores (run A, 1855 s of wall time and 161.3
+CPU-minutes).
+`signoff run signoff/integrator1.toml` ended SIGNOFF PASS and `signoff run signoff/ocadelta.toml` SIGNOFF
+OPEN: every row is met except the peak SNDR, which is on the pending list, and all five planted faults were
+caught, the OTA cascode bias slip both on the OTA's gain and on the leak that the model is given. The
+148 pytest tests passed.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -48,17 +50,58 @@ and on the leak that the model is given. The 121 pytest tests passed.
 | CM loop phase margin | at least 60 deg | 92.3 deg | ss_cold | extracted OTA |
 | First integrator settling to 0.1 % | at most 9 ns | 7.58 ns | ss_hot, phase 2 | extracted integrator1 |
 | Comparator, 1 mV resolved | at most 3 ns | 1.28 ns | ss_hot | schematic |
-| Density error, whole circuit | at most 0.02 | 0.0014 | ff_cold, -0.3 | extracted integrator1 |
+| Density error, whole circuit, at typical | at most 0.02 | 0.0015 | tt, -0.3 | extracted integrator1 |
+| Density error, whole circuit | at most 0.02 | 0.0025 | ff_cold, -0.3 | extracted integrator1 |
 | Power | at most 10 mW | 7.20 mW | tt, 0 input | extracted integrator1 |
-| Model against transistors, density | at most 0.02 | 0.0017 | ff_cold, -0.3 | model and extracted integrator1 |
-| Peak SNDR in the 1 MHz band | at least 56 dB | 50.83 dB, not met | tt | model |
+| Model against transistors, density | at most 0.02 | 0.0028 | ff_cold, -0.3 | model and extracted integrator1 |
+| Peak SNDR in the 1 MHz band | at least 56 dB | 50.65 dB, not met | ss_cold | model |
 | Decimator testbench and reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus |
 | Decimator route, setup and hold | 0 violations, slack at least 0 | 0, 8.36 ns, 0.105 ns | slow, fast | routed by the stock flow |
+
+The table that `signoff run` prints says "met on the schematic" for every row, because each bench holds some
+cells that are still schematics (its notes name them). The Source column here and the datasheet say which
+view each row's block is in.
+
+The whole circuit runs once a corner: one power-up, then the DC inputs 0, +0.3 and -0.3 of full scale in
+turn, each with 16 cycles of warm-up and 64 weighed cycles, and the model runs the same sequence from rest.
+Each run's log gives every input's figures on a line of its own. In run A the worst input was -0.3 of full
+scale at tt and ff_cold and +0.3 at ss_cold, and +0.3 and -0.3 tied at ss_hot.
 
 The SNDR row is out of reach for the loop that the specification describes. With ideal parts it peaks at
 50.2 to 50.6 dB for every DAC ratio from 2 to 2.5, and three recorded attempts on the DAC ratio and on the
 scaling of integrator2 moved the model's peak by less than a dB. [The SNDR record](doc/sndr.rst) gives the
 analysis and the attempts, and the row stays on the pending list with its figure. The limit is not eased.
+
+## CI and its cost
+
+`.ci/run` installs what the project uses and runs `make test`. It must finish within 200 CPU-minutes (user
+plus system), because a machine here may have only two cores and CI stops after two hours; the specified
+loop is held to 150, which leaves room for the cascade's second stage. Run A took 1855 s (30 min 55 s) on eight cores and
+161.3 CPU-minutes (9590 s user, 90 s system, from `time`), over that aim. The run before it, on commit 88a9ec3,
+whose only difference in CI is the comparator deck at a 10 ps step limit, took 1579 s and 151.5 CPU-minutes;
+every bench took 7 to 20 % longer in run A on the same machine, so the figure moves by about 10 % between
+runs. The aim of 150 CPU-minutes is not yet met. Before this work the same CI took 79 minutes and 498
+CPU-minutes.
+
+The wall time of each bench's runs, summed from the times of the files in their run folders (each run is one
+ngspice thread, so this is close to its CPU time; the whole-circuit runs also ran the model's block decks on a
+second thread, and the flow runs on two), beside the plan's budget:
+
+| Part | Runs | Minutes in run A | Budget |
+|---|---|---|---|
+| Whole circuit, three inputs a run, with the model's block decks beside it | 4 | 52.4, and the block decks | 100 with the cascade |
+| SNDR, block decks and model | 4 | 29.6 | 20 |
+| Clock rows | 4 | 17.4 | 8 |
+| Settling | 4 | 11.9 | 16 |
+| Logic and flow | 2 | 11.9 | 13 |
+| Comparator offset, 30 samples | 30 | 8.6 | 15 |
+| Trim, OTA, comparator, start-up, range | 49 | 11.8 | 15 |
+| Planted faults (wall time of the fault check) | 4 | 7.9 | 13 |
+| pytest, layout, extraction, integrator1's DRC, LVS and row | | about 1.5 | |
+
+The SNDR bench runs the same block decks as the whole-circuit bench before its 117 model runs, and the clocks
+bench needs trapezoidal integration at trtol 1 over 1.05 us of the whole modulator (Simulation settings in
+the datasheet), so those two are the parts over their budgets.
 
 ## Layout
 
@@ -92,7 +135,8 @@ neighbouring codes step the way the mirror does and reads the final code again. 
 target gets a record (die, code, ITEST before and after). A reading that is not finite or lies outside 6 to
 16 uA is taken again once; a second bad reading, a wrong step or a final error over 5 % ends the run with a
 non-zero exit and leaves the log untouched. The procedure ships with an ngspice tester (`trim/tester.py`), which
-the benches use; a production tester implements `set_code` and `read_itest` for its own instruments.
+the benches use and which averages each reading from 8 to 10 us after a 1 us supply ramp; a production tester
+implements `set_code` and `read_itest` for its own instruments.
 
 ## Using the repository
 
@@ -100,7 +144,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator at typical with a DC input of 0.3 of full scale (`VIN=-0.3` for another), with integrator1 extracted, and beside it the block decks and the model at the same corner and input; it prints the density of both, the power and the model's parameters, takes about 6.5 minutes (380 s in its last run on commit 0e99e1b, layout and extraction included, exit status 0) and prints nothing until the end |
+| `make modulator` | runs the whole modulator at typical from power-up through the DC inputs 0, +0.3 and -0.3 of full scale in turn (`VIN="-0.8"` for others), with integrator1 extracted, and beside it the block decks and the model at the same corner and inputs; it says what it runs first, then prints nothing until the end, when it gives each input's density from both, the power and the model's parameters (about 14 minutes for the three inputs, with the trim and the block decks, on two cores: the tt run of run A took 13.5 minutes while the rest of CI shared the machine) |
 | `make test` | builds the layout and its extraction, runs the pytest suite and `signoff run` on every configuration in signoff/ |
 
 The other targets:
@@ -114,7 +158,8 @@ The other targets:
 | `make flow` | the decimator through the stock OpenROAD flow, timed at the slow and fast corners (about 8 minutes) |
 | `make plots` | writes the PNG plots in doc/plots/, the layout one rendered from the GDS |
 | `make offset-spread` | the whole circuit at tt, DC input 0, five mismatch samples, into doc/offset_spread.csv |
-| `make settings-check` | the whole circuit at every corner at the bench's simulator settings and at tighter ones, into doc/settings_check.csv |
+| `make settings-check` | every bench that runs at cheaper settings in CI beside the settings it was checked against, at every corner, with both figures and their CPU time, into doc/settings_check.csv |
+| `make wake-range` | the whole circuit from its own power-up at -0.8, -0.5, 0, +0.5 and +0.8 of full scale at every corner, with the wake-up time of each, into doc/wake_range.csv |
 | `make trim-spread` | trim at the kit's mixed MOS and resistor pairings, into doc/trim_spread.csv |
 | `make crossed` | every block bench once at the ten crossed corners of sweeps/corners.toml, outside CI, with the tables left in build/crossed/ (the runs behind the datasheet's section Crossed corners took about two and a half hours on 8 cores, in parts) |
 | `make tables` | the gm/ID tables in doc/gmid/ |
@@ -147,5 +192,5 @@ that failed is on the pending list, signoff/pending, which also names every part
 | signoff/ | the sign-off configurations, the equal copy of the specification's limits, the pending list |
 | sweeps/ | the crossed corners and the configurations that run the benches there, outside CI |
 | tests/ | pytest tests; tests/faults/ holds the planted faults |
-| tools/ | gm/ID tables, plots, the decimator's FIR taps, and the trim-spread, offset-spread and settings-check runs |
+| tools/ | gm/ID tables, plots, the decimator's FIR taps, and the trim-spread, offset-spread, settings-check and wake-range runs |
 | doc/ | datasheet, SNDR record, design review, failures, gm/ID tables, plots and the recorded spreads |
