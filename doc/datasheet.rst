@@ -439,7 +439,10 @@ Simulation settings
 
 Every ngspice run uses one thread. To keep CI within its CPU budget, the benches that cost most run at
 cheaper settings than those they were first built with, and each was run once beside its old setting at every
-corner (`make settings-check`, doc/settings_check.csv, which also holds the CPU seconds of both). The whole
+corner (`make settings-check`, doc/settings_check.csv, which also holds the CPU seconds of both). The file was
+made a part at a time with `--parts`: range on the benches of commit ff86df5, clocks, settling, trim, offset
+and threshold on those of 6fc955b, and the comparator and the whole circuit on those of 3b26e10, each with
+the deck that run A used. The whole
 circuit's integration (trapezoidal at reltol 2e-3 against gear at reltol 1e-3) was compared at every corner
 by the settings check of commit 17529f2, within 0.0010 in density; `--gear` runs that comparison again on the
 new sequence, which was not done here.
