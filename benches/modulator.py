@@ -12,10 +12,10 @@ import numpy
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.density import CYCLES, WARMUP, density, ideal_density, read_wrdata, sample_bits  # noqa: E402
+from measure.density import CYCLES, WARMUP, MeasureError, density, ideal_density, read_wrdata, sample_bits  # noqa: E402
 from measure.wake import cycle_means, settled_cycle  # noqa: E402
 from model import loop  # noqa: E402
-from model.parameters import ParameterError, measure  # noqa: E402
+from model.parameters import ParameterError, shared  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester, trim_sources  # noqa: E402
 
@@ -182,6 +182,17 @@ def run(header, netlist, folder, vdd, vins, code=None, options=FAST, cycles=CYCL
     count = segment_start(len(vins), cycles)
     stop = CLOCK_START + (count + 1) * PERIOD
     simulate(write_deck(folder, header, netlist, vdd, vins, code, stop, options=options, cycles=cycles))
+    try:
+        results = measure_run(folder, vdd, vins, count, cycles)
+    except MeasureError as error:
+        raise BenchError(f"the run's records: {error}") from None
+    figures["wake_us"] = (results[0]["settled_cycle"] * PERIOD + CLOCK_START - RAMP) * 1e6
+    return figures, results
+
+
+def measure_run(folder, vdd, vins, count, cycles):
+    """Each input's figures from the run's records in `folder`."""
+    segment = WARMUP + cycles
 
     # bitstream, one bit a rising CLK edge from the first one after COUNT_START
     time, (clock, dout) = read_wrdata(folder / "stream.txt", 2)
@@ -229,8 +240,7 @@ def run(header, netlist, folder, vdd, vins, code=None, options=FAST, cycles=CYCL
             raise BenchError(f"input {vin}: the loop settled at cycle {origin + settled}, after its count began at "
                              f"cycle {weighed}")
         results.append(result)
-    figures["wake_us"] = (results[0]["settled_cycle"] * PERIOD + CLOCK_START - RAMP) * 1e6
-    return figures, results
+    return results
 
 
 def stimulus(vins, cycles=CYCLES):
@@ -241,7 +251,7 @@ def stimulus(vins, cycles=CYCLES):
 def model_densities(header, netlist, folder, temp, vins, code):
     """The model at this corner from rest with the same inputs in turn, weighed over the transistors' cycles."""
     try:
-        parameters, figures = measure(header, netlist, folder / "model", temp, code=code)
+        parameters, figures, place, reused = shared(header, netlist, folder / "model", temp, code=code)
         image = loop.compile_model(folder / "model")
         levels = stimulus(vins)
         bits, peaks = loop.run(image, parameters, folder / "model" / "record.txt", samples=len(levels), levels=levels)
@@ -252,6 +262,8 @@ def model_densities(header, netlist, folder, temp, vins, code):
     densities = [density(ones[FIRST_EDGE + index * segment:FIRST_EDGE + (index + 1) * segment])
                  for index in range(len(vins))]
     figures.update({f"model_{name}": value for name, value in peaks.items()})
+    print(f"model parameters from the block decks in {place}"
+          + (", run there for an earlier bench of this sign-off run" if reused else ""))
     return figures, densities
 
 

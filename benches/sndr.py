@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from measure.density import MeasureError  # noqa: E402
 from measure.sndr import bin_frequency, coherent_bin, peak, sndr  # noqa: E402
 from model import loop  # noqa: E402
-from model.parameters import ParameterError, measure  # noqa: E402
+from model.parameters import ParameterError, shared  # noqa: E402
 
 SAMPLES = 2 ** 15
 WARMUP = 1024
@@ -51,10 +51,12 @@ def best(results):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve()
     try:
-        parameters, figures = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
-                                      float(os.environ["SIGNOFF_TEMP"]))
+        parameters, figures, place, reused = shared(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                                    folder, float(os.environ["SIGNOFF_TEMP"]))
     except ParameterError as error:
         sys.exit(f"model parameters: {error}")
+    print(f"model parameters from the block decks in {place}"
+          + (", run there for an earlier bench of this sign-off run" if reused else ""))
     for name, value in figures.items():
         print(f"{name} = {value}" if name == "model_code" else f"{name} = {value:.6g}")
 

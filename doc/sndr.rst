@@ -13,7 +13,8 @@ Measurement
 -----------
 
 The sndr bench (`make sndr` runs it at ss_hot) first runs the block decks at the corner and turns them into
-the model's parameters (model/parameters.py), then runs the model in Icarus with a coherent sine at
+the model's parameters (model/parameters.py), or reads them where the whole-circuit bench of the same sign-off
+run has run them at that corner already, then runs the model in Icarus with a coherent sine at
 150.88 kHz (bin 103 of 2^15 samples) after 1024 cycles of warm-up, noise seed 1, at 16 levels from -40 to
 0 dBFS. The SNDR is the sine's power against everything else from DC to 1 MHz (683 bins, DC and the sine's
 Hann-window neighbours excluded). The bench prints the best level as `peak_db`, the same level with the

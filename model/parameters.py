@@ -1,9 +1,15 @@
 """The model's parameters from short block simulations at the corner being judged.
 
-Every bench that runs the model calls `measure()` with its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
-its own run folder, so no two benches share a result.
+Every bench that runs the model calls `measure()` with its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Within
+one sign-off run, the whole-circuit and SNDR benches share the block simulations of a corner through
+`shared()`: the first to ask runs them, and the other reads its record, which holds only if the header, the
+netlist and every file behind the decks are the same.
 """
+import fcntl
+import hashlib
+import json
 import math
+import os
 import pathlib
 import re
 import sys
@@ -18,6 +24,11 @@ from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
+
+# files whose text decides the parameters, beside the header and the netlist
+SOURCES = ("benches/noise.sp", "benches/ota.sp", "benches/range.sp", "benches/threshold.sp", "benches/trimmed.py",
+           "benches/loopnets.py", "model/parameters.py", "tools/netlist.py", "trim/__init__.py",
+           "trim/procedure.py", "trim/tester.py")
 
 # each capacitor role: cell and the nets of its units on the positive side (the negative side is equal)
 ROLES = {"cs1": ("integrator1", {"RIGHTP", "LEFTP"}), "cint1": ("integrator1", {"SUMP", "OUTP"}),
@@ -148,3 +159,56 @@ def measure(header, netlist, folder, temp, code=None):
         "model_v1_cm_v": figure(noise, "v1_cm_v"), "model_v2_cm_v": figure(noise, "v2_cm_v"),
     }
     return parameters, figures
+
+
+def record_key(header, netlist):
+    """A digest of what decides the parameters: the header and the netlist without their comment lines (sign-off
+    names the bench there) and without the list of DC inputs (a whole-circuit bench's `at` value, which no
+    block deck reads), and the sources."""
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        for line in pathlib.Path(path).read_text().splitlines():
+            flat = line.strip().lower().replace(" ", "")
+            if flat and not flat.startswith("*") and not flat.startswith(".paramvin_dc="):
+                digest.update(line.strip().encode() + b"\n")
+        digest.update(b"--\n")
+    for name in SOURCES:
+        digest.update(name.encode() + (ROOT / name).read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def run_folder():
+    """The folder that the benches of one sign-off run share, beside its spec folder, or None outside one.
+
+    Sign-off runs a command bench in OUT/spec/BENCH/RUN and empties OUT at every run."""
+    place = os.environ.get("SIGNOFF_DIR")
+    return pathlib.Path(place).resolve().parents[2] / "parameters" if place else None
+
+
+def shared(header, netlist, folder, temp, code=None):
+    """`measure()`, run once for all the benches of one sign-off run that ask with the same header and netlist.
+
+    Returns the parameters, the figures, the folder where the block decks ran and whether they ran for an
+    earlier bench. A record whose trim code differs from `code` is not used."""
+    share = run_folder()
+    if share is None:
+        return (*measure(header, netlist, folder, temp, code), pathlib.Path(folder), False)
+    place = share / record_key(header, netlist)
+    place.mkdir(parents=True, exist_ok=True)
+    with open(place / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        record = place / "record.json"
+        if record.exists():
+            try:
+                data = json.loads(record.read_text())
+                if code is None or data["figures"]["model_code"] == code:
+                    return data["parameters"], data["figures"], place, True
+            except (ValueError, KeyError, TypeError):
+                pass
+            place = pathlib.Path(folder)
+        parameters, figures = measure(header, netlist, place, temp, code)
+        if place != pathlib.Path(folder):
+            partial = record.with_suffix(".partial")
+            partial.write_text(json.dumps({"parameters": parameters, "figures": figures}, indent=1))
+            os.replace(partial, record)
+    return parameters, figures, place, False

@@ -67,3 +67,13 @@ def test_the_header_loses_only_the_list_of_inputs(tmp_path):
     source.write_text("* tt vin_dc=0 0.3 -0.3\n.temp 27\n.param vdd=3.3\n.param vin_dc=0 0.3 -0.3\n")
     copy = modulator.readable_header(source, tmp_path)
     assert copy.read_text() == "* tt vin_dc=0 0.3 -0.3\n.temp 27\n.param vdd=3.3\n"
+
+
+@pytest.mark.parametrize("stream", [None, "0 1 2\n", "0 0 0 3.3\n1e-9 nan 1e-9 3.3\n"])
+def test_missing_or_garbled_records_fail_as_the_bench(tmp_path, monkeypatch, stream):
+    monkeypatch.setattr(modulator, "write_deck", lambda *arguments, **options: tmp_path / "modulator.sp")
+    monkeypatch.setattr(modulator, "simulate", lambda deck: "")
+    if stream is not None:
+        (tmp_path / "stream.txt").write_text(stream)
+    with pytest.raises(modulator.BenchError):
+        modulator.run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 3.3, [0.0], code=9)
