@@ -1,4 +1,5 @@
 """ngspice header and cell netlist for runs outside sign-off (make targets and plots)."""
+import csv
 import importlib.util
 import os
 import pathlib
@@ -77,3 +78,12 @@ def corners():
     return {corner["name"]: dict(process=corner["process"], res=corner.get("res", "typ"), cap=corner.get("cap", "typ"),
                                  hbt=corner.get("hbt", "typ"), temp=corner["temp"], vdd=corner["vdd"])
             for corner in found}
+
+
+def write_csv(path, comment, fields, rows):
+    """A generated table: one comment line that names its generator, then the header and the rows."""
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# {comment}\n")
+        writer = csv.DictWriter(stream, fieldnames=fields, restval="")
+        writer.writeheader()
+        writer.writerows(rows)
