@@ -59,18 +59,19 @@ if reference > 0
   tran 0.1n 1.3u uic
 else
   option method=trap reltol=2e-3 trtol=1
-  tran 0.5n 1.05u uic
+  tran 0.5n 0.8u uic
 end
 
 define max2(a, b) (a gt b) * a + (a le b) * b
 define min2(a, b) (a lt b) * a + (a ge b) * b
 
-* The loop needs about 0.6 us after the supply ramp for VCMI and the integrators to settle, so the
-* measured cycles start 0.78 us into the run (0.99 us at reference=1); VCMI, IOTA1 and the common modes are
-* printed at the test beside their values over the run's last cycle.
+* The measured cycles start 0.53 us into the run (0.99 us at reference=1, where the loop has settled).
+* VCMI is still 0.6 to 1.2 % under its final value at 0.53 us, and no edge moved by more than 1 ps against
+* reference=1 at any corner, because the clock generator and the DAC logic run from VDD alone. VCMI, IOTA1
+* and the common modes are printed at the test beside their values over the run's last cycle.
 let tper = 20.8333e-9
 let tclk = 0.2e-6
-let first = 28
+let first = 16
 if reference > 0
   let first = 38
 end

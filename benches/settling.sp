@@ -100,24 +100,36 @@ CWB2 iota2 0 30f
 CWBC icmp 0 30f
 CWVC vcmi 0 50f
 
+* time-point grid for reference=0, on a node of its own
+* ngspice stops at every PWL corner and restarts at a tenth of the gap to the next one, doubling from there, so
+* corners 0.18 ns apart hold every step at or under 0.1 ns. A 0.1 ns grid took four steps a gap and cost about
+* as much as it saved.
+.if (reference == 0)
+VGRID grid 0 pwl(0 0 0.18n 1 0.36n 0 r=0 td={tk - 2n})
+RGRID grid 0 1k
+.endif
+
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(p1) v(p1d) v(p2) v(dn) v(vcmi) i(vsn1) i(vmb1) v(xi1.cmc) v(xi1.cmref)
 
 * run settings
 * reference=1 is gear at reltol 1e-4 with a 50 ps step limit, which gave the settling times of a 20 ps limit
-* within 0.01 ns at tt. Trapezoidal integration at reltol 1e-3 with a 0.1 ns limit gave the settling times of
-* reference=1 within 0.02 ns at all four corners in about a third of the time.
+* within 0.01 ns at tt. reference=0 is trapezoidal at reltol 1e-3 with a 0.5 ns limit, and the grid holds its
+* steps at or under 0.1 ns from 2 ns ahead of the test to the end of the run. It gave the settling times of
+* reference=1 within 0.008 ns at all four corners (ff_cold, phase 1) with 17 % fewer Newton iterations than a
+* 0.1 ns limit over the whole run, which had been within 0.015 ns. A 0.5 ns limit throughout read the settling
+* times 0.11 ns short at tt.
 * At ss_cold a pivot under the default pivtol made Sparse reorder into four times the fill-in and the run took
 * 1.7 times as long, so pivtol is lowered. KLU moved v2 ahead of the kick by 85 mV there and is left off.
-* Steps of a few ns outside the test cycles ended in 'timestep too small', so one limit holds for the whole run.
+* Steps of a few ns in the warm-up ended in 'timestep too small', and 0.5 ns runs clean at all four corners.
 * Both settings keep the 28 warm-up cycles, because starting the clock 12 cycles later moved vcmi at the test
 * by 20 mV and v2 ahead of the kick by 0.4 V at tt.
 if reference > 0
   tran 50p 867.5n
 else
   option method=trap reltol=1e-3 pivtol=1e-15
-  tran 0.1n 867.5n
+  tran 0.5n 867.5n
 end
 
 * times of the test cycles, as in the .param lines
@@ -233,6 +245,14 @@ let tau_p2_ns = (ts2 - ts2w) * 1e9 / ln(10)
 let tau_p1_ns = (ts1 - ts1w) * 1e9 / ln(10)
 let window_p2_ns = (t2off - t2on) * 1e9
 let window_p1_ns = (t1off - t1on) * 1e9
+* longest step from 2 ns ahead of the test on
+let t = tk - 2e-9
+let count = length(time) - 1
+set count = "$&count"
+let before = count - 1
+set before = "$&before"
+let steps = time[1,$count] - time[0,$before]
+let step_max_ns = vecmax(steps * (time[0,$before] ge t)) * 1e9
 * residuals where the real clock would open the switch
 let residual_p2_mv = (va_edge2 - vf2) * 1e3
 let residual_p1_mv = (va_edge1 - vf1) * 1e3
@@ -252,6 +272,7 @@ echo "tau_p2_ns = $&tau_p2_ns"
 echo "tau_p1_ns = $&tau_p1_ns"
 echo "window_p2_ns = $&window_p2_ns"
 echo "window_p1_ns = $&window_p1_ns"
+echo "step_max_ns = $&step_max_ns"
 echo "residual_p2_mv = $&residual_p2_mv"
 echo "residual_p1_mv = $&residual_p1_mv"
 echo "drift_p2_mv = $&drift_p2_mv"
