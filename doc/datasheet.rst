@@ -271,7 +271,10 @@ Model
 
 model/ocadelta.sv is a real-number SystemVerilog model of the loop, which Icarus runs. It follows the
 difference equations above, and each bench that uses it first runs short block decks at its own corner and
-turns them into the model's parameters (model/parameters.py):
+turns them into the model's parameters (model/parameters.py). In one sign-off run the whole-circuit and sndr
+benches of a corner read the same netlist, so the first of them to start runs the decks and the other reads
+its record. The record holds only for the same header, netlist and decks, so a planted fault or an edited deck
+always runs them again.
 
 ============================  =====================================================================
 Parameter                     Block simulation
@@ -437,15 +440,14 @@ early, the worst setup slack is 8.36 ns (slow) and the worst hold slack 0.105 ns
 Simulation settings
 -------------------
 
-Every ngspice run uses one thread. To keep CI within its CPU budget, the benches that cost most run at
-cheaper settings than those they were first built with, and each was run once beside its old setting at every
-corner (`make settings-check`, doc/settings_check.csv, which also holds the CPU seconds of both). The file was
-made a part at a time with `--parts`: range on the benches of commit ff86df5, clocks, settling, trim, offset
-and threshold on those of 6fc955b, and the comparator and the whole circuit on those of 3b26e10, each with
-the deck that run A used. The whole
-circuit's integration (trapezoidal at reltol 2e-3 against gear at reltol 1e-3) was compared at every corner
-by the settings check of commit 17529f2, within 0.0010 in density; `--gear` runs that comparison again on the
-new sequence, which was not done here.
+Every ngspice run uses one thread. To keep CI within its CPU budget, the benches that cost most run at cheaper
+settings than those they were first built with, and each was run once beside its old setting at every corner
+(`make settings-check`, doc/settings_check.csv, which also holds the CPU seconds of both). The file was made a
+part at a time with `--parts`: range on the benches of commit ff86df5, trim, offset and threshold on those of
+6fc955b, the comparator and the whole circuit on those of 3b26e10, and clocks and settling on those of
+d78649c, each with the deck that CI runs. The whole circuit's integration (trapezoidal at reltol 2e-3 against
+gear at reltol 1e-3) was compared at every corner by the settings check of commit 17529f2, within 0.0010 in
+density; `--gear` runs that comparison again on the new sequence, which was not done here.
 
 .. list-table::
    :header-rows: 1
@@ -461,14 +463,15 @@ new sequence, which was not done here.
      - 0.0013 in density (ff_cold and ss_hot, +0.3); density error at most 0.0025 against 0.0012 before
        (ff_cold, -0.3)
    * - clocks
-     - trapezoidal, reltol 2e-3, trtol 1, 0.5 ns step limit, ten cycles from 0.78 us
+     - trapezoidal, reltol 2e-3, trtol 1, 0.5 ns step limit, ten cycles from 0.53 us
      - gear, reltol 1e-4, 0.1 ns, ten cycles from 0.99 us
-     - 1.1 ps on every clock row (early to late at tt); 14 ps on the decision margin at ss_cold, which is
+     - 1.1 ps on every clock row (the window at ss_hot); 11 ps on the decision margin at ss_hot, which is
        not a row
    * - settling
-     - trapezoidal, reltol 1e-3, 0.1 ns, pivtol 1e-15
+     - trapezoidal, reltol 1e-3, pivtol 1e-15, 0.5 ns in the warm-up and at most 0.1 ns from 2 ns ahead of
+       the test
      - gear, reltol 1e-4, 50 ps
-     - 0.002 ns on the row (ss_hot, phase 2), 0.015 ns in phase 1 (ss_hot)
+     - 0.0068 ns on the row (ff_cold, phase 2), 0.0075 ns in phase 1 (ff_cold)
    * - range
      - trapezoidal, reltol 2e-3, 0.5 ns
      - gear, reltol 1e-3, 0.2 ns

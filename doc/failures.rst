@@ -36,8 +36,8 @@ Clock rows moved by trapezoidal integration
    (trapezoidal, reltol 2e-3). At tt the window read 25 ps shorter and the phase-1 early-to-late delay 11 ps
    longer than with gear at reltol 1e-4, against rows that hold by 15 ps at ff_cold. Gear at reltol 1e-3 moved
    them by up to 4 ps. Trapezoidal integration with trtol=1 gave every figure within 1 ps at tt in about a
-   third of the time, and the bench now runs so, with its measured cycles from 0.78 us. With trtol=1 the start
-   from rest stopped on 'timestep too small' at ff_cold and ss_cold, where the references stood at their
+   third of the time, and the bench now runs so (its measured cycles now start at 0.53 us). With trtol=1 the
+   start from rest stopped on 'timestep too small' at ff_cold and ss_cold, where the references stood at their
    levels at t = 0 while VDD ramped, so every source of the deck now ramps with VDD, as in the whole-circuit
    bench. `make settings-check` records both settings at every corner.
 
@@ -136,6 +136,13 @@ CMREF sharing the IBIAS net
 Fold-pole measure found nothing
    The fold node never fell 3 dB because the pair's Cgd feeds the input straight through. The fold pole is taken
    where the short-circuit transconductance has lost 45 degrees.
+
+Settling bench at a coarse step in its warm-up
+   With the step limit raised from 0.1 to 0.5 ns for the whole run, the settling times read 0.11 ns short at
+   tt, because the band exits of the settling tail fell between time points. The warm-up now runs at 0.5 ns
+   and a breakpoint grid on a node of its own (corners 0.18 ns apart) keeps every step at or under 0.1 ns from
+   2 ns ahead of the test, which the deck prints as step_max_ns. A grid 0.1 ns apart cost as much as it saved,
+   because ngspice takes several steps after each breakpoint.
 
 Settling window past the phase edge
    A first settling figure of 10.09 ns (settling bench, tt) came from a window that ran past the falling edge of
@@ -249,6 +256,15 @@ Ideal v2 step from the wrong sample
 Record too short at tt
    With ramp lengths fixed for 3.0 V, the tt ramp of v1 ended at 52 % of ideal, before its 50 % point. Both
    ramps now scale with VDD.
+
+Range bench from its operating point
+   To save the warm-up, the deck was started from the operating point at full supply with both integrators
+   held at VCM. At tt the operating point failed (a singular matrix at the node between a gate's pull-up
+   transistors in the clock generator), and with a 1 TOhm shunt on every node it converged but left VCMI at
+   1.03 V, which the switched loads raise to 1.10 V once the clock runs, so VCMI still needed the same 0.5 us
+   and the run cost as much. With the warm-up cut from 28 to 18 cycles from rest, OTA1's bias was still 2.7 %
+   above its final value when the first ramp steps were taken, which the model's settling errors read. The
+   deck keeps its 28 cycles from rest.
 
 Layout of integrator1
 ---------------------
