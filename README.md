@@ -34,11 +34,12 @@ view (schematic, extracted, model), the model's parameters at each corner, the p
 wake-up time over the input range, the offset with mismatch, the decimator's figures, the simulator settings
 and the main curves. Its figures come from one run of `.ci/run` on a clean clone of commit 3b26e10, with a
 copy of the shared folder beside it and an empty HOME, on eight cores (run A, 1855 s of wall time and 161.3
-CPU-minutes).
+CPU-minutes). Run B, on commit 3dbfc45 after the work on CI's cost, gave the same verdicts and the same worst
+figures to the digits of the table below.
 `signoff run signoff/integrator1.toml` ended SIGNOFF PASS and `signoff run signoff/ocadelta.toml` SIGNOFF
 OPEN: every row is met except the peak SNDR, which is on the pending list, and all five planted faults were
 caught, the OTA cascode bias slip both on the OTA's gain and on the leak that the model is given. The
-148 pytest tests passed.
+148 pytest tests of run A passed, and the 158 of run B.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -75,33 +76,38 @@ analysis and the attempts, and the row stays on the pending list with its figure
 ## CI and its cost
 
 `.ci/run` installs what the project uses and runs `make test`. It must finish within 200 CPU-minutes (user
-plus system), because a machine here may have only two cores and CI stops after two hours; the specified
-loop is held to 150, which leaves room for the cascade's second stage. Run A took 1855 s (30 min 55 s) on eight cores and
-161.3 CPU-minutes (9590 s user, 90 s system, from `time`), over that aim. The run before it, on commit 88a9ec3,
-whose only difference in CI is the comparator deck at a 10 ps step limit, took 1579 s and 151.5 CPU-minutes;
-every bench took 7 to 20 % longer in run A on the same machine, so the figure moves by about 10 % between
-runs. The aim of 150 CPU-minutes is not yet met. Before this work the same CI took 79 minutes and 498
-CPU-minutes.
+plus system), because a machine here may have only two cores and CI stops after two hours. The specified loop
+is held to 150, which leaves room for the cascade's second stage. Run B, on a clean clone of commit 3dbfc45
+with a copy of the shared folder beside it and an empty HOME, on eight cores, took 1160 s (19 min 20 s) and
+100.7 CPU-minutes (5964 s user, 80 s system, from `time`). Its verdicts and worst figures were those of run
+A, to the digits of the table above. Run A (commit 3b26e10) took 1855 s and 161.3 CPU-minutes, and the run
+before it 151.5, because every bench took 7 to 20 % longer in run A on the same machine. The figure moves by
+that much between runs, so the margin under 150 is kept wide. Before this work the same CI took 79 minutes
+and 498 CPU-minutes.
 
-The wall time of each bench's runs, summed from the times of the files in their run folders (each run is one
-ngspice thread, so this is close to its CPU time; the whole-circuit runs also ran the model's block decks on a
-second thread, and the flow runs on two), beside the plan's budget:
+Three changes brought run B under the aim. The whole-circuit and SNDR benches of a corner share one run of
+the model's block decks within a sign-off run (Model in the datasheet). The clocks bench measures its ten
+cycles from 0.53 us and stops at 0.8 us, and the settling bench runs its warm-up at a 0.5 ns step limit and
+holds the steps at or under 0.1 ns only from 2 ns ahead of the test (Simulation settings in the datasheet).
 
-| Part | Runs | Minutes in run A | Budget |
+The wall time of each part's runs in run B, summed from the times of the files in their run folders (each run
+is one ngspice thread, so this is close to its CPU time, and the flow runs on two), beside the plan's budget:
+
+| Part | Runs | Minutes in run B | Budget |
 |---|---|---|---|
-| Whole circuit, three inputs a run, with the model's block decks beside it | 4 | 52.4, and the block decks | 100 with the cascade |
-| SNDR, block decks and model | 4 | 29.6 | 20 |
-| Clock rows | 4 | 17.4 | 8 |
-| Settling | 4 | 11.9 | 16 |
-| Logic and flow | 2 | 11.9 | 13 |
-| Comparator offset, 30 samples | 30 | 8.6 | 15 |
-| Trim, OTA, comparator, start-up, range | 49 | 11.8 | 15 |
-| Planted faults (wall time of the fault check) | 4 | 7.9 | 13 |
-| pytest, layout, extraction, integrator1's DRC, LVS and row | | about 1.5 | |
+| Whole circuit, three inputs a run, with trim and model | 4 | 31.3 | 100 with the cascade |
+| Model's block decks, shared by the whole-circuit and SNDR benches | 4 | 11.4 | inside the two lines around it |
+| SNDR, 117 model runs a corner | 4 | 4.0 | 20 |
+| Clock rows | 4 | 8.6 | 8 |
+| Settling | 4 | 7.9 | 16 |
+| Logic and flow | 2 | 7.8 | 13 |
+| Comparator offset, 30 samples | 30 | 7.1 | 15 |
+| Trim, OTA, comparator, start-up, range | 49 | 10.9 | 15 |
+| Planted faults (wall time of the fault check) | 4 | 4.5 | 13 |
+| pytest, layout, extraction, integrator1's DRC, LVS and row | | about 1 | |
 
-The SNDR bench runs the same block decks as the whole-circuit bench before its 117 model runs, and the clocks
-bench needs trapezoidal integration at trtol 1 over 1.05 us of the whole modulator (Simulation settings in
-the datasheet), so those two are the parts over their budgets.
+Each whole-circuit run's minutes are those of its circuit, beside which its model ran, or waited while the
+SNDR bench of its corner ran the block decks. The SNDR line counts only the model runs, after the decks.
 
 ## Layout
 
