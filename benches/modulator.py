@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure.density import CYCLES, WARMUP, MeasureError, density, ideal_density, read_wrdata, sample_bits  # noqa: E402
 from measure.wake import cycle_means, settled_cycle  # noqa: E402
 from model import loop  # noqa: E402
-from model.parameters import ParameterError, shared  # noqa: E402
+from model.parameters import ParameterError, shared, source  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester, trim_sources  # noqa: E402
 
@@ -262,8 +262,7 @@ def model_densities(header, netlist, folder, temp, vins, code):
     densities = [density(ones[FIRST_EDGE + index * segment:FIRST_EDGE + (index + 1) * segment])
                  for index in range(len(vins))]
     figures.update({f"model_{name}": value for name, value in peaks.items()})
-    print(f"model parameters from the block decks in {place}"
-          + (", run there for an earlier bench of this sign-off run" if reused else ""))
+    print(source(place, reused))
     return figures, densities
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from measure.density import MeasureError  # noqa: E402
 from measure.sndr import bin_frequency, coherent_bin, peak, sndr  # noqa: E402
 from model import loop  # noqa: E402
-from model.parameters import ParameterError, shared  # noqa: E402
+from model.parameters import ParameterError, shared, source  # noqa: E402
 
 SAMPLES = 2 ** 15
 WARMUP = 1024
@@ -55,8 +55,7 @@ def main():
                                                     folder, float(os.environ["SIGNOFF_TEMP"]))
     except ParameterError as error:
         sys.exit(f"model parameters: {error}")
-    print(f"model parameters from the block decks in {place}"
-          + (", run there for an earlier bench of this sign-off run" if reused else ""))
+    print(source(place, reused))
     for name, value in figures.items():
         print(f"{name} = {value}" if name == "model_code" else f"{name} = {value:.6g}")
 

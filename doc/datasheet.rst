@@ -274,7 +274,7 @@ difference equations above, and each bench that uses it first runs short block d
 turns them into the model's parameters (model/parameters.py). In one sign-off run the whole-circuit and sndr
 benches of a corner read the same netlist, so the first of them to start runs the decks and the other reads
 its record. The record holds only for the same header, netlist and decks, so a planted fault or an edited deck
-always runs them again.
+always runs them again, and a record that can't be read or holds another trim code fails the bench.
 
 ============================  =====================================================================
 Parameter                     Block simulation

@@ -138,11 +138,11 @@ Fold-pole measure found nothing
    where the short-circuit transconductance has lost 45 degrees.
 
 Settling bench at a coarse step in its warm-up
-   With the step limit raised from 0.1 to 0.5 ns for the whole run, the settling times read 0.11 ns short at
-   tt, because the band exits of the settling tail fell between time points. The warm-up now runs at 0.5 ns
-   and a breakpoint grid on a node of its own (corners 0.18 ns apart) keeps every step at or under 0.1 ns from
-   2 ns ahead of the test, which the deck prints as step_max_ns. A grid 0.1 ns apart cost as much as it saved,
-   because ngspice takes several steps after each breakpoint.
+   With the step limit raised from 0.1 to 0.5 ns for the whole run of the deck of commit 7daa35f, the settling
+   times read 0.11 ns short at tt, because the band exits of the settling tail fell between time points. The
+   warm-up now runs at 0.5 ns and a breakpoint grid on a node of its own (corners 0.18 ns apart) keeps every
+   step at or under 0.1 ns from 2 ns ahead of the test, which the deck prints as step_max_ns. A grid 0.1 ns
+   apart cost as much as it saved, because ngspice takes several steps after each breakpoint.
 
 Settling window past the phase edge
    A first settling figure of 10.09 ns (settling bench, tt) came from a window that ran past the falling edge of
@@ -258,13 +258,13 @@ Record too short at tt
    ramps now scale with VDD.
 
 Range bench from its operating point
-   To save the warm-up, the deck was started from the operating point at full supply with both integrators
-   held at VCM. At tt the operating point failed (a singular matrix at the node between a gate's pull-up
-   transistors in the clock generator), and with a 1 TOhm shunt on every node it converged but left VCMI at
-   1.03 V, which the switched loads raise to 1.10 V once the clock runs, so VCMI still needed the same 0.5 us
-   and the run cost as much. With the warm-up cut from 28 to 18 cycles from rest, OTA1's bias was still 2.7 %
-   above its final value when the first ramp steps were taken, which the model's settling errors read. The
-   deck keeps its 28 cycles from rest.
+   To save the warm-up, the deck of commit 7daa35f was started from the operating point at full supply with
+   both integrators held at VCM. At tt the operating point failed (a singular matrix at the node between a
+   gate's pull-up transistors in the clock generator), and with a 1 TOhm shunt on every node it converged but
+   left VCMI at 1.03 V, which the switched loads raise to 1.10 V once the clock runs, so VCMI still needed the
+   same 0.5 us and the run cost as much. With the warm-up cut from 28 to 18 cycles from rest, OTA1's bias was
+   still 2.7 % above its final value when the first ramp steps were taken, which the model's settling errors
+   read. The deck keeps its 28 cycles from rest.
 
 Layout of integrator1
 ---------------------

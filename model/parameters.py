@@ -163,13 +163,11 @@ def measure(header, netlist, folder, temp, code=None):
 
 def record_key(header, netlist):
     """A digest of what decides the parameters: the header and the netlist without their comment lines (sign-off
-    names the bench there) and without the list of DC inputs (a whole-circuit bench's `at` value, which no
-    block deck reads), and the sources."""
+    names the bench there), and the sources."""
     digest = hashlib.sha256()
     for path in (header, netlist):
         for line in pathlib.Path(path).read_text().splitlines():
-            flat = line.strip().lower().replace(" ", "")
-            if flat and not flat.startswith("*") and not flat.startswith(".paramvin_dc="):
+            if line.strip() and not line.lstrip().startswith("*"):
                 digest.update(line.strip().encode() + b"\n")
         digest.update(b"--\n")
     for name in SOURCES:
@@ -189,26 +187,33 @@ def shared(header, netlist, folder, temp, code=None):
     """`measure()`, run once for all the benches of one sign-off run that ask with the same header and netlist.
 
     Returns the parameters, the figures, the folder where the block decks ran and whether they ran for an
-    earlier bench. A record whose trim code differs from `code` is not used."""
+    earlier bench. A record that can't be read, or whose trim code differs from `code`, fails."""
     share = run_folder()
     if share is None:
         return (*measure(header, netlist, folder, temp, code), pathlib.Path(folder), False)
     place = share / record_key(header, netlist)
     place.mkdir(parents=True, exist_ok=True)
+    record = place / "record.json"
     with open(place / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        record = place / "record.json"
         if record.exists():
             try:
                 data = json.loads(record.read_text())
-                if code is None or data["figures"]["model_code"] == code:
-                    return data["parameters"], data["figures"], place, True
+                parameters, figures = data["parameters"], data["figures"]
+                found = figures["model_code"]
             except (ValueError, KeyError, TypeError):
-                pass
-            place = pathlib.Path(folder)
+                raise ParameterError(f"{record} can't be read") from None
+            if code is not None and found != code:
+                raise ParameterError(f"trim code {code} against {found} in {record}, from the same corner and netlist")
+            return parameters, figures, place, True
         parameters, figures = measure(header, netlist, place, temp, code)
-        if place != pathlib.Path(folder):
-            partial = record.with_suffix(".partial")
-            partial.write_text(json.dumps({"parameters": parameters, "figures": figures}, indent=1))
-            os.replace(partial, record)
+        partial = record.with_suffix(".partial")
+        partial.write_text(json.dumps({"parameters": parameters, "figures": figures}, indent=1))
+        os.replace(partial, record)
     return parameters, figures, place, False
+
+
+def source(place, reused):
+    """The log line that says where a bench's block decks ran."""
+    return f"model parameters from the block decks in {place}" + (
+        ", run there for an earlier bench of this sign-off run" if reused else "")

@@ -44,7 +44,7 @@ def files(tmp_path, name, header=HEADER, netlist=NETLIST):
 
 def test_second_bench_reads_the_first_ones_record(calls, tmp_path):
     first = parameters.shared(*files(tmp_path, "sndr"), 27)
-    header = HEADER.replace("* tt", "* tt vin_dc=0 0.3 -0.3") + ".param vin_dc=0 0.3 -0.3\n"
+    header = HEADER.replace("* tt", "* tt vin_dc=0 0.3 -0.3")
     netlist = NETLIST.replace("bench sndr", "bench modulator")
     second = parameters.shared(*files(tmp_path, "modulator", header, netlist), 27, code=9)
     assert len(calls) == 1
@@ -62,22 +62,19 @@ def test_another_netlist_runs_the_decks_again(calls, tmp_path):
     assert not other[3]
 
 
-def test_another_trim_code_runs_in_the_bench_folder(calls, tmp_path):
+def test_another_trim_code_fails(calls, tmp_path):
     parameters.shared(*files(tmp_path, "sndr"), 27)
-    header, netlist, folder = files(tmp_path, "modulator")
-    found, figures, place, reused = parameters.shared(header, netlist, folder, 27, code=4)
-    assert (place, reused) == (folder, False)
-    assert calls[-1] == (str(folder), 4)
-    assert figures["model_code"] == 4
+    with pytest.raises(parameters.ParameterError, match="trim code 4 against 9"):
+        parameters.shared(*files(tmp_path, "modulator"), 27, code=4)
+    assert len(calls) == 1
 
 
-def test_garbled_record_is_not_read(calls, tmp_path):
+def test_garbled_record_fails(calls, tmp_path):
     first = parameters.shared(*files(tmp_path, "sndr"), 27)
     (first[2] / "record.json").write_text('{"parameters": {"a1": 0.59}')
-    header, netlist, folder = files(tmp_path, "modulator")
-    _, _, place, reused = parameters.shared(header, netlist, folder, 27)
-    assert (place, reused) == (folder, False)
-    assert len(calls) == 2
+    with pytest.raises(parameters.ParameterError, match="can't be read"):
+        parameters.shared(*files(tmp_path, "modulator"), 27)
+    assert len(calls) == 1
 
 
 def test_outside_sign_off_each_bench_runs_its_own(calls, tmp_path, monkeypatch):
