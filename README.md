@@ -85,6 +85,11 @@ before it 151.5, because every bench took 7 to 20 % longer in run A on the same 
 that much between runs, so the margin under 150 is kept wide. Before this work the same CI took 79 minutes
 and 498 CPU-minutes.
 
+Run C, the last one, on a clean clone of commit 4e4bb88 with an empty HOME and no shared folder beside it,
+took 1209 s (20 min 9 s) and 108.2 CPU-minutes (6409 s user, 80 s system). It passed with the same verdicts
+and the same row table as run B, except that sign-off's lock check had no shared folder to compare and said
+so (N/A); run B compared the lock and passed it.
+
 Three changes brought run B under the aim. The whole-circuit and SNDR benches of a corner share one run of
 the model's block decks within a sign-off run (Model in the datasheet). The clocks bench measures its ten
 cycles from 0.53 us and stops at 0.8 us, and the settling bench runs its warm-up at a 0.5 ns step limit and
