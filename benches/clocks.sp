@@ -36,7 +36,10 @@ VT3 ts3 0 pwl(0 0 0.1u {trim3*vdd})
 RT3 ts3 t3 1k
 VITEST itest 0 pwl(0 0 0.1u 1.0)
 
-XDUT inp inn vrefp vrefn vcm clk t0 t1 t2 t3 itest dout vdd 0 ocadelta
+XDUT inp inn vrefp vrefn vcm clk casc t0 t1 t2 t3 itest dout dout2 vdd 0 ocadelta
+CDOUT2 dout2 0 100f
+* cascade mode, CASC ramped with the supply
+VCASC casc 0 pwl(0 0 0.1u {vdd})
 CDOUT dout 0 100f
 
 * The edges need trapezoidal integration with trtol=1: at the default of 7 the window read 25 ps short at

@@ -76,7 +76,10 @@ RCLK clks clk 50
 {trim_sources}
 VITEST itest 0 pwl(0 0 {ramp} 1.0)
 
-XDUT inp inn vrefp vrefn vcm clk t0 t1 t2 t3 itest dout vdd 0 ocadelta
+XDUT inp inn vrefp vrefn vcm clk casc t0 t1 t2 t3 itest dout dout2 vdd 0 ocadelta
+CDOUT2 dout2 0 100f
+VCASC cascs 0 pwl({casc})
+RCASC cascs casc 1k
 CDOUT dout 0 100f
 
 .control
@@ -148,7 +151,7 @@ def write_deck(folder, header, netlist, vdd, vins, code, stop, saves=SAVES, opti
     deck.write_text(DECK.format(options=options, inputs=" ".join(f"{vin:g}" for vin in vins), code=code, header=header,
                                 netlist=netlist, root=ROOT, vdd=vdd, ramp=RAMP, inp=inp, inn=inn,
                                 clock_start=CLOCK_START, high=PERIOD / 2 - 0.2e-9, period=PERIOD,
-                                trim_sources=trim_sources(code, vdd, RAMP), stop=stop, saves=" ".join(saves.values()),
+                                trim_sources=trim_sources(code, vdd, RAMP), stop=stop, casc=f"0 0 {RAMP} {vdd}", saves=" ".join(saves.values()),
                                 writes="\n".join(f"wrdata {folder}/{name} {vectors}" for name, vectors in saves.items())))
     return deck
 

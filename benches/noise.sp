@@ -26,7 +26,8 @@ RT2 ts2 t2 1k
 VT3 ts3 0 {trim3*vdd}
 RT3 ts3 t3 1k
 VITEST itest 0 1.0
-XBA t0 t1 t2 t3 itest ba1 ba2 bac vcmi vdd 0 bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+XBA t0 t1 t2 t3 0 itest ba1 ba2 vdd bac vdd vcmi vdd 0 bias
 VM12 ba1 ib_12 0
 VM22 ba2 ib_22 0
 
@@ -48,7 +49,7 @@ VT12C c12o c12f 0
 
 * OTA2 integrating with DP, the comparator held in reset as its load
 XL22 vcm vcm vrefp vrefn hi lo lo hi o22p o22n vcm vcmi ib_22 lo hi lo hi hi lo hi lo vdd 0 s22p s22n g22p g22n c22f c22o loopnet2
-XK22 o22p o22n lo y22 yb22 bac vdd 0 comparator
+XK22 o22p o22n lo y22 yb22 bac vdd vdd 0 comparator
 CK22P o22p 0 10f
 CK22N o22n 0 10f
 VT22P g22p s22n dc 0 ac 1

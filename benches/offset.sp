@@ -20,7 +20,8 @@ RT2 ts2 t2 1k
 VT3 ts3 0 {trim3*vdd}
 RT3 ts3 t3 1k
 VITEST itest 0 1.0
-XBIAS t0 t1 t2 t3 itest iota1 iota2 ibias vcmi vdd 0 bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+XBIAS t0 t1 t2 t3 0 itest iota1 iota2 vdd ibias vdd vcmi vdd 0 bias
 XDA1 iota1 iota1 0 0 sg13_hv_nmos w=3.33u l=1.5u
 XDA2 iota2 iota2 0 0 sg13_hv_nmos w=3.33u l=1.5u
 
@@ -39,7 +40,7 @@ vp2 p2src 0 pulse({vdd} 0 {tlatch} {tedge} {tedge} 20n 40n)
 rlat latsrc latch 200
 rp2 p2src p2 200
 
-xdut inp inn latch y yb ibias vdd 0 comparator
+xdut inp inn latch y yb ibias vdd vdd 0 comparator
 
 * DAC logic as the load, gated by phase 2, the inverse of LATCH
 xdac y yb p2 dp dpb dn dnb vdd 0 daclogic

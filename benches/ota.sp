@@ -30,9 +30,10 @@ VITEST itest 0 1.0
 
 * Six OTA copies need six IBIAS outputs, so three bias blocks each feed one OTA1 and one OTA2 copy.
 * VCMI comes from the first block alone, as both integrators share one divider in the IP.
-XBA t0 t1 t2 t3 itest ba1 ba2 bac vcmi vdd 0 bias
-XBB t0 t1 t2 t3 itest bb1 bb2 bbc vcmb vdd 0 bias
-XBC t0 t1 t2 t3 itest bc1 bc2 bcc vcmc vdd 0 bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+XBA t0 t1 t2 t3 0 itest ba1 ba2 vdd bac vdd vcmi vdd 0 bias
+XBB t0 t1 t2 t3 0 itest bb1 bb2 vdd bbc vdd vcmb vdd 0 bias
+XBC t0 t1 t2 t3 0 itest bc1 bc2 vdd bcc vdd vcmc vdd 0 bias
 VM11 ba1 ib_11 0
 VM21 ba2 ib_21 0
 VM12 bb1 ib_12 0
@@ -71,8 +72,8 @@ XL21 vcm vcm vrefp vrefn lo lo hi hi o21p o21n vcm vcmi ib_21 hi lo hi lo lo hi 
 * state 22: OTA2 in phase 2 with DP
 XL22 vcm vcm vrefp vrefn hi lo lo hi o22p o22n vcm vcmi ib_22 lo hi lo hi hi lo hi lo vdd 0 s22p s22n g22p g22n c22f c22o loopnet2
 * comparators as OTA2's load, held in reset with the preamplifier running
-XK21 o21p o21n lo y21 yb21 bac vdd 0 comparator
-XK22 o22p o22n lo y22 yb22 bbc vdd 0 comparator
+XK21 o21p o21n lo y21 yb21 bac vdd vdd 0 comparator
+XK22 o22p o22n lo y22 yb22 bbc vdd vdd 0 comparator
 CK21P o21p 0 10f
 CK21N o21n 0 10f
 CK22P o22p 0 10f

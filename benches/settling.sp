@@ -30,7 +30,8 @@ RT2 ts2 t2 1k
 VT3 ts3 0 {trim3*vdd}
 RT3 ts3 t3 1k
 VITEST itest 0 1.0
-XBIAS t0 t1 t2 t3 itest iota1 iota2 icmp vcmi vdd 0 bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+XBIAS t0 t1 t2 t3 0 itest iota1 iota2 vdd icmp vdd vcmi vdd 0 bias
 VMB1 iota1 ib1 0
 VMB2 iota2 ib2 0
 
@@ -45,7 +46,8 @@ VCLKB clks clka pwl(
 + {tk + 2*tper + ext} 0 {tk + 2*tper + ext + 0.2n} {vdd} {tk + 2.5*tper + 2*ext} {vdd} {tk + 2.5*tper + 2*ext + 0.2n} 0
 + )
 RCLK clks clk 50
-XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clockgen
+* the second stage's lines are left open here: their drivers load the pre-driver nodes as in the IP
+XCLK clk p1 p1b p1d p1db p2 p2b p2d p2db p1s p1bs p1ds p1dbs p2s p2bs p2ds p2dbs vdd 0 clockgen
 
 * decision stimulus in place of the comparator's SR latch, 3 ns into phase 1, 200 ohm
 * Y and YB stay low until cycle 16, so the DAC is off while the bias starts. With the DAC running on unbiased OTAs,
@@ -72,7 +74,7 @@ RINN inn_s inn 50
 * the two integrators and the comparator that loads integrator2
 XI1 inp inn vrefp vrefn dp dn dpb dnb o1p o1n vcm vcmi ib1 p1 p1b p1d p1db p2 p2b vdd_i1 0 integrator1
 XI2 o1p o1n vrefp vrefn dp dn dpb dnb o2p o2n vcm vcmi ib2 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 integrator2
-XCMP o2p o2n p2b yc ycb icmp vdd 0 comparator
+XCMP o2p o2n p2b yc ycb icmp vdd vdd 0 comparator
 
 * estimated wire loads, the top level's figures (plain capacitors)
 CW1P o1p 0 15f

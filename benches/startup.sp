@@ -16,7 +16,8 @@ Rt1 trim1 0 1k
 Rt2 trim2 0 1k
 Rt3 sup trim3 1k
 
-xdut trim0 trim1 trim2 trim3 itest iota1 iota2 icmp vcmi vdd vss bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+xdut trim0 trim1 trim2 trim3 vss itest iota1 iota2 vdd icmp vdd vcmi vdd vss bias
 
 * ITEST pin held at 1.0 V
 Vtest itest 0 1.0

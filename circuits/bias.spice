@@ -1,5 +1,7 @@
 * master bias: constant-gm core, start-up, 4-bit trim, distribution and VCMI divider
-.subckt bias TRIM0 TRIM1 TRIM2 TRIM3 ITEST IOTA1 IOTA2 ICMP VCMI VDD VSS
+* CASC high turns on the cascade's second stage, whose OTA3 and comparator-2 currents leave through series
+* switches; CASC low leaves them with leakage alone.
+.subckt bias TRIM0 TRIM1 TRIM2 TRIM3 CASC ITEST IOTA1 IOTA2 IOTA3 ICMP ICMP2 VCMI VDD VSS
 
 * core pMOS mirror
 * 20u/4u at 5.2 uA: gm/ID near 7 and 80 um^2 each, so the mirror adds little to the pair's mismatch
@@ -72,6 +74,20 @@ XPB1 IOTA2 pd VDD VDD sg13_hv_pmos w=8u l=4u
 XPC1 ICMP pd VDD VDD sg13_hv_pmos w=8u l=4u
 XPC2 ICMP pd VDD VDD sg13_hv_pmos w=8u l=4u
 XPC3 ICMP pd VDD VDD sg13_hv_pmos w=8u l=4u
+
+* stage 2 outputs, OTA3 at OTA2's current and comparator 2 at comparator 1's
+XPE1 iota3_on pd VDD VDD sg13_hv_pmos w=8u l=4u
+XPF1 icmp2_on pd VDD VDD sg13_hv_pmos w=8u l=4u
+XPF2 icmp2_on pd VDD VDD sg13_hv_pmos w=8u l=4u
+XPF3 icmp2_on pd VDD VDD sg13_hv_pmos w=8u l=4u
+
+* mode pin inverter and the series switches
+* The switches conduct 3.3 and 10 uA with their gates at VSS, and drop a few mV, well inside the copies'
+* headroom; off, they leave the outputs to the loads' diodes, which pull them to VSS.
+XPM casc_b CASC VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNM casc_b CASC VSS VSS sg13_hv_nmos w=1u l=0.45u
+XPS1 IOTA3 casc_b iota3_on VDD sg13_hv_pmos w=4u l=0.4u
+XPS2 ICMP2 casc_b icmp2_on VDD sg13_hv_pmos w=4u l=0.4u
 
 * VCMI divider
 * three equal 12 kohm segments, 92 uA at 3.3 V; 8 kohm source resistance into the decoupling gives

@@ -1,5 +1,7 @@
 * two-phase non-overlapping clock generator with late phases and switch drivers
-.subckt clockgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
+* P1S to P2DBS are the cascade's second stage's lines: drivers of their own on the same pre-driver nodes, so
+* the first stage's lines and the feedback keep their load (design review, R21).
+.subckt clockgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB P1S P1BS P1DS P1DBS P2S P2BS P2DS P2DBS VDD VSS
 
 * clock pairs
 * clk1b is one inverter from CLK and clk1 two, so clk1b is drawn weaker to cross with clk1.
@@ -160,4 +162,27 @@ XMP7 P2D p2d_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
 XMN7 P2D p2d_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
 XMP8 P2DB p2db_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
 XMN8 P2DB p2db_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
+
+* stage 2 drivers, each sized to its lines against the stage 1 driver on the same pre-driver node
+* P1S and P1BS: integrator3's right plates and its CMFB, half of P1's gates
+XMS1 P1S p1_pre VDD VDD sg13_hv_pmos w=14u l=0.4u ng=2
+XNS1 P1S p1_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMS2 P1BS p1b_pre VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
+XNS2 P1BS p1b_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+* P1DS and P1DBS: integrator3's six left-plate gates, no feedback RC
+XMS3 P1DS p1d_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
+XNS3 P1DS p1d_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMS4 P1DBS p1db_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
+XNS4 P1DBS p1db_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+* P2S: integrator3's summing switches, its CMFB and two DAC logic blocks (y2 and the copy of y1), as heavy as P2
+XMS5 P2S p2_pre VDD VDD sg13_hv_pmos w=52u l=0.4u ng=4
+XNS5 P2S p2_pre VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
+* P2BS: the switches and comparator 2's latch clock
+XMS6 P2BS p2b_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4
+XNS6 P2BS p2b_pre VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
+* P2DS and P2DBS: Cs3's two rest switches
+XMS7 P2DS p2d_pre VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XNS7 P2DS p2d_pre VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMS8 P2DBS p2db_pre VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XNS8 P2DBS p2db_pre VSS VSS sg13_hv_nmos w=4u l=0.45u
 .ends

@@ -3,7 +3,10 @@
 * which also keeps the latch kickback off the second integrator. While LATCH is low the
 * StrongARM nodes are pulled to VDD and the SR latch holds Y and YB. When LATCH rises the
 * StrongARM regenerates, one of XA or XB falls and the SR latch takes the new decision.
-.subckt comparator INP INN LATCH Y YB IBIAS VDD VSS
+* RUN low holds the SR latch with Y and YB both low, which keeps the output flip-flop low and leaves both DAC
+* switches of the DAC logic open, whatever the StrongARM decides with its bias cut (design review, R20).
+* The first stage's comparator has RUN tied high.
+.subckt comparator INP INN LATCH Y YB IBIAS RUN VDD VSS
 
 * bias
 * gm/ID near 10 at L = 1u and 10 uA, saturated with the tail node down to 0.25 V
@@ -54,15 +57,24 @@ XMIA2 XAI XA VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 XMIB1 XBI XB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMIB2 XBI XB VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 
-* SR latch, Y = NOR(XBI, YB), YB = NOR(XAI, Y)
+* SR latch, Y = NOR(XBI, YB, HOLD), YB = NOR(XAI, Y, HOLD), HOLD = not RUN
 * a positive input drops XA first, which raises XAI and pulls YB low
-* series pMOS 6u each drive the cross input, two DAC-logic inverters and 5 fF
-XMSP1 Y XBI SA VDD sg13_hv_pmos w=6u l=0.4u ng=2
-XMSP2 SA YB VDD VDD sg13_hv_pmos w=6u l=0.4u ng=2
+* series pMOS 8u each, three in a stack, drive the cross input, two DAC-logic inverters and 5 fF as the
+* two 6u of a plain NOR did
+XMSP1 Y XBI SA VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XMSP2 SA YB SC VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XMSP5 SC hold VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMSN1 Y XBI VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMSN2 Y YB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XMSP3 YB XAI SB VDD sg13_hv_pmos w=6u l=0.4u ng=2
-XMSP4 SB Y VDD VDD sg13_hv_pmos w=6u l=0.4u ng=2
+XMSN5 Y hold VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSP3 YB XAI SB VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XMSP4 SB Y SD VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XMSP6 SD hold VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMSN3 YB XAI VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XMSN4 YB Y VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMSN6 YB hold VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* RUN inverter, static
+XMHP hold RUN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1
+XMHN hold RUN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 .ends

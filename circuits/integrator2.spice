@@ -1,14 +1,14 @@
-* integrator2: second SC integrator, v2 += 0.5 v1 - 0.5 y * 1.0 V
+* integrator2: second SC integrator, v2 += 0.5 v1 - 0.5625 y * 1.0 V
 * Cs2 samples v1 in phase 1 and is returned to VCM in phase 2, while Cd2 rests at VCM in phase 1 and takes the
-* reference in phase 2. Both feed the summing node the same way, so DP lowers v2 by 0.5 V as required.
+* reference in phase 2. Both feed the summing node the same way, so DP lowers v2 by 0.5625 V as required.
+* The capacitors are half those of the first cut, ratios kept: integrator2's settling error is not cancelled by
+* the cascade, and half the charge halves OTA2's slewing on the largest v2 steps (design review, R19).
 .subckt integrator2 INP INN VREFP VREFN DP DN DPB DNB OUTP OUTN VCM VCMI IBIAS P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * Cs2 left plates
-* two gates on the input, since this switch carries OTA1's phase-1 load
-XSINP1 INP LEFTP P1D P1DB VDD VSS tgate
-XSINP2 INP LEFTP P1D P1DB VDD VSS tgate
-XSINN1 INN LEFTN P1D P1DB VDD VSS tgate
-XSINN2 INN LEFTN P1D P1DB VDD VSS tgate
+* one gate each, as the capacitors are half: the 0.125 pF sampling time constant stays near 0.05 ns
+XSINP INP LEFTP P1D P1DB VDD VSS tgate
+XSINN INN LEFTN P1D P1DB VDD VSS tgate
 XSRSP LEFTP VCM P2D P2DB VDD VSS tgate
 XSRSN LEFTN VCM P2D P2DB VDD VSS tgate
 
@@ -21,27 +21,23 @@ XSDPN DACN VREFN DP DPB VDD VSS tgate
 XSDNN DACN VREFP DN DNB VDD VSS tgate
 
 * shared right plates, early phases
-* Cs2 and Cd2 always switch together, so their right plates share one node and two gates in parallel
-XSCMP1 RIGHTP VCMI P1 P1B VDD VSS tgate
-XSCMP2 RIGHTP VCMI P1 P1B VDD VSS tgate
-XSCMN1 RIGHTN VCMI P1 P1B VDD VSS tgate
-XSCMN2 RIGHTN VCMI P1 P1B VDD VSS tgate
-XSSUP1 RIGHTP SUMP P2 P2B VDD VSS tgate
-XSSUP2 RIGHTP SUMP P2 P2B VDD VSS tgate
-XSSUN1 RIGHTN SUMN P2 P2B VDD VSS tgate
-XSSUN2 RIGHTN SUMN P2 P2B VDD VSS tgate
+* Cs2 and Cd2 always switch together, so their right plates share one node; one gate carries 0.27 pF
+XSCMP RIGHTP VCMI P1 P1B VDD VSS tgate
+XSCMN RIGHTN VCMI P1 P1B VDD VSS tgate
+XSSUP RIGHTP SUMP P2 P2B VDD VSS tgate
+XSSUN RIGHTN SUMN P2 P2B VDD VSS tgate
 
-* Cs2 0.25 pF and Cd2 0.281 pF, for b2/(a1 a2) = 2.25
-XCSP RIGHTP LEFTP cap_cmim w=12.9u l=12.9u
-XCSN RIGHTN LEFTN cap_cmim w=12.9u l=12.9u
-XCDP RIGHTP DACP cap_cmim w=13.68u l=13.68u
-XCDN RIGHTN DACN cap_cmim w=13.68u l=13.68u
+* Cs2 0.125 pF and Cd2 0.1406 pF (1.5 fF/um2), for b2/(a1 a2) = 2.25
+XCSP RIGHTP LEFTP cap_cmim w=9.13u l=9.13u
+XCSN RIGHTN LEFTN cap_cmim w=9.13u l=9.13u
+XCDP RIGHTP DACP cap_cmim w=9.68u l=9.68u
+XCDN RIGHTN DACN cap_cmim w=9.68u l=9.68u
 
-* Cint2, two 0.25 pF units
-XCIP1 SUMP OUTP cap_cmim w=12.9u l=12.9u
-XCIP2 SUMP OUTP cap_cmim w=12.9u l=12.9u
-XCIN1 SUMN OUTN cap_cmim w=12.9u l=12.9u
-XCIN2 SUMN OUTN cap_cmim w=12.9u l=12.9u
+* Cint2, two 0.125 pF units of Cs2's size
+XCIP1 SUMP OUTP cap_cmim w=9.13u l=9.13u
+XCIP2 SUMP OUTP cap_cmim w=9.13u l=9.13u
+XCIN1 SUMN OUTN cap_cmim w=9.13u l=9.13u
+XCIN2 SUMN OUTN cap_cmim w=9.13u l=9.13u
 
 * OTA2 and its CMFB
 XOTA SUMN SUMP OUTP OUTN CMC CMREF IBIAS VDD VSS ota

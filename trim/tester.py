@@ -24,7 +24,8 @@ DECK = """* bias reading, code {code:04b}
 VSUP vsup 0 pwl(0 0 1u {vdd})
 RSUP vsup vdd 1
 {trim_sources}
-XBIAS t0 t1 t2 t3 itest iota1 iota2 icmp vcmi vdd 0 bias
+* CASC low: the second stage's two outputs are cut, and tied to the supply here
+XBIAS t0 t1 t2 t3 0 itest iota1 iota2 vdd icmp vdd vcmi vdd 0 bias
 
 * tester channel on ITEST, held at {vtest} V
 VITEST itest 0 {vtest}
