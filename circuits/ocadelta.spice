@@ -15,13 +15,12 @@ XCOMP v2p v2n p2b y yb icmp VDD VDD VSS comparator
 XDAC y yb p2 dp dpb dn dnb VDD VSS daclogic
 XOUT y CLK DOUT VDD VSS outreg
 
-* second stage on its own phase lines; its y1 DAC takes a copy of the first stage's controls from its own DAC
-* logic, so DP, DN and their complements keep the first stage's load
+* second stage on its own phase lines; its y1 DAC takes a buffered copy of the first stage's controls
 XINT3 v2p v2n VREFP VREFN dp2 dn2 dpb2 dnb2 dpy dny dpby dnby v3p v3n VCM vcmi iota3 p1s p1bs p1ds p1dbs p2s p2bs
 + p2ds p2dbs VDD VSS integrator3
 XCOMP2 v3p v3n p2bs y2 yb2 icmp2 CASC VDD VSS comparator
 XDAC2 y2 yb2 p2s dp2 dpb2 dn2 dnb2 VDD VSS daclogic
-XDACY y yb p2s dpy dpby dny dnby VDD VSS daclogic
+XDACY dp dpb dn dnb dpy dpby dny dnby VDD VSS dacbuffer
 XOUT2 y2 CLK DOUT2 VDD VSS outreg
 
 * estimated wire loads
@@ -38,13 +37,13 @@ CW9 p2 VSS 30f
 CW10 p2b VSS 30f
 CW11 p2d VSS 30f
 CW12 p2db VSS 30f
-CW13 dp VSS 20f
-CW14 dpb VSS 20f
-CW15 dn VSS 20f
-CW16 dnb VSS 20f
-* y also runs to the copy of the DAC logic
-CW17 y VSS 10f
-CW18 yb VSS 10f
+* the DAC controls also run to stage 2's copy
+CW13 dp VSS 25f
+CW14 dpb VSS 25f
+CW15 dn VSS 25f
+CW16 dnb VSS 25f
+CW17 y VSS 5f
+CW18 yb VSS 5f
 CW19 VREFP VSS 50f
 CW20 VREFN VSS 50f
 CW21 VCM VSS 50f

@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import loopnets  # noqa: E402
 import trimmed  # noqa: E402
+from model.loop import TABLE_STEPS  # noqa: E402
 from tools.netlist import NetlistError, number, subckt  # noqa: E402
 from trim import TrimError, trim  # noqa: E402
 from trim.tester import NgspiceTester  # noqa: E402
@@ -26,7 +27,8 @@ from trim.tester import NgspiceTester  # noqa: E402
 BOLTZMANN = 1.380649e-23
 
 # files whose text decides the parameters, beside the header and the netlist
-SOURCES = ("benches/noise.sp", "benches/ota.sp", "benches/range.sp", "benches/threshold.sp", "benches/trimmed.py",
+SOURCES = ("benches/noise.sp", "benches/ota.sp", "benches/range.sp", "benches/settling2.sp", "benches/threshold.sp",
+           "benches/trimmed.py",
            "benches/loopnets.py", "model/parameters.py", "tools/netlist.py", "trim/__init__.py",
            "trim/procedure.py", "trim/tester.py")
 
@@ -104,59 +106,78 @@ def measure(header, netlist, folder, temp, code=None):
     ota = run("ota.sp", {"loopnets.spice": networks})
     ranges = run("range.sp")
     threshold = run("threshold.sp")
+    settling = run("settling2.sp")
 
     # capacitor ratios
     caps = {role: figure(noise, f"cap_{role}_ff") * 1e-15 for role in ROLES}
     a1 = caps["cs1"] / caps["cint1"]
     a2 = caps["cs2"] / caps["cint2"]
     b2 = caps["cd2"] / caps["cint2"]
+    kv, ky, k3 = (caps[role] / caps["cint3"] for role in ("cs3", "cy3", "cd3"))
 
     # integrating-phase DC gain of each OTA
-    gain1_db, gain2_db = figure(ota, "gain_db_12"), figure(ota, "gain_db_22")
-    gain1, gain2 = 10 ** (gain1_db / 20), 10 ** (gain2_db / 20)
+    gain1_db, gain2_db, gain3_db = (figure(ota, f"gain_db_{state}") for state in ("12", "22", "32"))
+    gain1, gain2, gain3 = (10 ** (value / 20) for value in (gain1_db, gain2_db, gain3_db))
 
-    # What each phase 2 leaves unsettled comes from the range bench: integrator1's first setup step from near
-    # zero and integrator2's first ramp step (about 0.6 V a side), each against ideal, less the gain error of
-    # the DC gain above.
+    # What each phase 2 leaves unsettled: integrator1's first setup step from near zero in the range bench,
+    # against ideal less the gain error of the DC gain above, integrator2's over step size and sign and
+    # integrator3's from the second settling deck. Integrator2's error reaches the cascade's output without
+    # cancellation, and slewing makes it grow faster than the step, so one figure can't stand for it.
     settle1 = 1 - figure(ranges, "ratio1_small") * (1 + (1 + a1) / gain1)
-    settle2 = 1 - figure(ranges, "ratio2_start") * (1 + (1 + a2 + b2) / gain2)
+    settle3 = figure(settling, "settle3_pct") / 100
+    table = {}
+    for index, step in enumerate(TABLE_STEPS):
+        label = f"{round(step * 1000):03d}"
+        table[f"rise{index}"] = figure(settling, f"settle2_p{label}_mv") * 1e-3
+        table[f"fall{index}"] = figure(settling, f"settle2_m{label}_mv") * 1e-3
 
     # output range a side, clipping the differential output at twice that; the range bench prints -1 where it
     # finds no knee
     clip1, clip2 = 2 * figure(ranges, "range1_v"), 2 * figure(ranges, "range2_v")
     if min(clip1, clip2) <= 0:
         raise ParameterError(f"the range bench found no output range (range1_v {clip1 / 2}, range2_v {clip2 / 2})")
+    # OTA3 is OTA2's cell at OTA2's current and output common mode; no deck measures its own knee yet
+    clip3 = clip2
 
     # comparator, in volts at its input; a negative hysteresis is a memory of the last decision that favours
     # the other one
+    # comparator 2 is the same cell on the same current, so it takes comparator 1's figures
     offset = figure(threshold, "comparator_offset_mv") * 1e-3
     hysteresis = figure(threshold, "comparator_hysteresis_mv") * 1e-3
 
     # kT/C on both sides in both phases, and each OTA's phase 2 output noise, referred to the integrator inputs
     kelvin = temp + 273.15
-    onoise1, onoise2 = figure(noise, "onoise1_uv") * 1e-6, figure(noise, "onoise2_uv") * 1e-6
-    ktc1 = 4 * BOLTZMANN * kelvin / caps["cs1"]
-    ktc2 = a2 ** 2 * 4 * BOLTZMANN * kelvin / caps["cs2"] + b2 ** 2 * 4 * BOLTZMANN * kelvin / caps["cd2"]
+    onoise1, onoise2, onoise3 = (figure(noise, f"onoise{stage}_uv") * 1e-6 for stage in (1, 2, 3))
+    ktc = {role: 4 * BOLTZMANN * kelvin / caps[role] for role in ("cs1", "cs2", "cd2", "cs3", "cy3", "cd3")}
+    ktc1 = ktc["cs1"]
+    ktc2 = a2 ** 2 * ktc["cs2"] + b2 ** 2 * ktc["cd2"]
+    ktc3 = kv ** 2 * ktc["cs3"] + ky ** 2 * ktc["cy3"] + k3 ** 2 * ktc["cd3"]
     noise1 = math.sqrt(ktc1 + (onoise1 / a1) ** 2)
     noise2 = math.sqrt(ktc2 + onoise2 ** 2)
+    noise3 = math.sqrt(ktc3 + onoise3 ** 2)
 
-    parameters = {"vref": 1.0, "a1": a1, "a2": a2, "b2": b2, "gain1": gain1, "gain2": gain2, "settle1": settle1,
-                  "settle2": settle2, "clip1": clip1, "clip2": clip2, "offset": offset, "hysteresis": hysteresis,
-                  "noise1": noise1, "noise2": noise2}
+    parameters = {"vref": 1.0, "a1": a1, "a2": a2, "b2": b2, "kv": kv, "ky": ky, "k3": k3, "gain1": gain1,
+                  "gain2": gain2, "gain3": gain3, "settle1": settle1, "settle3": settle3, **table, "clip1": clip1,
+                  "clip2": clip2, "clip3": clip3, "offset": offset, "hysteresis": hysteresis, "offset2": offset,
+                  "hysteresis2": hysteresis, "noise1": noise1, "noise2": noise2, "noise3": noise3}
     pole1 = (1 + 1 / gain1) / (1 + (1 + a1) / gain1)
     pole2 = (1 + 1 / gain2) / (1 + (1 + a2 + b2) / gain2)
+    pole3 = (1 + 1 / gain3) / (1 + (1 + kv + ky + k3) / gain3)
     figures = {
         "model_code": code, "model_a1": a1, "model_a2": a2, "model_b2": b2, "model_dac_ratio": b2 / (a1 * a2),
-        "model_gain1_db": gain1_db, "model_gain2_db": gain2_db,
+        "model_kv": kv, "model_ky": ky, "model_k3": k3, "model_kv_ky": kv / ky, "model_c": ky / k3,
+        "model_gain1_db": gain1_db, "model_gain2_db": gain2_db, "model_gain3_db": gain3_db,
         "model_leak1_pct": (1 - pole1) * 100, "model_leak2_pct": (1 - pole2) * 100,
-        "model_settle1_pct": settle1 * 100, "model_settle2_pct": settle2 * 100,
-        "model_clip1_v": clip1, "model_clip2_v": clip2,
+        "model_leak3_pct": (1 - pole3) * 100,
+        "model_settle1_pct": settle1 * 100, "model_settle3_pct": settle3 * 100,
+        **{f"model_settle2_{name}_mv": value * 1e3 for name, value in table.items()},
+        "model_clip1_v": clip1, "model_clip2_v": clip2, "model_clip3_v": clip3,
         "model_offset_mv": offset * 1e3, "model_hysteresis_mv": hysteresis * 1e3,
-        "model_noise1_uv": noise1 * 1e6, "model_noise2_uv": noise2 * 1e6,
-        "model_ktc1_uv": math.sqrt(ktc1) * 1e6, "model_onoise1_uv": onoise1 * 1e6,
-        "model_onoise2_uv": onoise2 * 1e6,
-        "model_ibias_ota1_ua": figure(noise, "ibias_ota1_ua"), "model_ibias_ota2_ua": figure(noise, "ibias_ota2_ua"),
-        "model_v1_cm_v": figure(noise, "v1_cm_v"), "model_v2_cm_v": figure(noise, "v2_cm_v"),
+        "model_noise1_uv": noise1 * 1e6, "model_noise2_uv": noise2 * 1e6, "model_noise3_uv": noise3 * 1e6,
+        "model_ktc1_uv": math.sqrt(ktc1) * 1e6, "model_ktc3_uv": math.sqrt(ktc3) * 1e6,
+        "model_onoise1_uv": onoise1 * 1e6, "model_onoise2_uv": onoise2 * 1e6, "model_onoise3_uv": onoise3 * 1e6,
+        **{f"model_ibias_ota{stage}_ua": figure(noise, f"ibias_ota{stage}_ua") for stage in (1, 2, 3)},
+        **{f"model_v{stage}_cm_v": figure(noise, f"v{stage}_cm_v") for stage in (1, 2, 3)},
     }
     return parameters, figures
 

@@ -28,7 +28,7 @@ def cells(*names):
 
 
 # the leaf cells of the top, in the order of the schematic netlist
-LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "integrator3", "comparator", "bias")
+LEAVES = ("tgate", "cmswitch", "clockgen", "daclogic", "outreg", "ota", "cmfb", "integrator1", "integrator2", "integrator3", "dacbuffer", "comparator", "bias")
 
 
 def whole_netlist(extracted):

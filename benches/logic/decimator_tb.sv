@@ -39,7 +39,8 @@ module decimator_tb;
     assign model_clock = ~clk;
     assign din = forcing ? forced_bit : model_bit;
 
-    ocadelta_model modulator (.clk(model_clock), .vin(vin), .dout(model_bit));
+    // second-order mode: this decimator takes DOUT alone
+    ocadelta_model modulator (.clk(model_clock), .vin(vin), .casc(1'b0), .dout(model_bit), .dout2());
     ocadelta_decimator dut (.clk(clk), .reset(reset), .din(din), .data(data), .valid(valid));
 
     always #(PERIOD / 2.0) clk = ~clk;
