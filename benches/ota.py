@@ -17,6 +17,8 @@ def main():
         sys.exit(f"can't build the loop networks: {error}")
     for net, farads in caps.items():
         print(f"wire_{net.lower()}_ff = {farads * 1e15:.3f}")
+    for stage in (1, 2, 3):
+        print(f"wire_v{stage}_ff = {loopnets.top_wire(f'integrator{stage}') * 1e15:.3f}")
     trimmed.run(HERE / "ota.sp", {"loopnets.spice": text})
 
 

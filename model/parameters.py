@@ -35,7 +35,9 @@ SOURCES = ("benches/noise.sp", "benches/ota.sp", "benches/range.sp", "benches/se
 # each capacitor role: cell and the nets of its units on the positive side (the negative side is equal)
 ROLES = {"cs1": ("integrator1", {"RIGHTP", "LEFTP"}), "cint1": ("integrator1", {"SUMP", "OUTP"}),
          "cs2": ("integrator2", {"RIGHTP", "LEFTP"}), "cd2": ("integrator2", {"RIGHTP", "DACP"}),
-         "cint2": ("integrator2", {"SUMP", "OUTP"})}
+         "cint2": ("integrator2", {"SUMP", "OUTP"}), "cs3": ("integrator3", {"RIGHTP", "LEFTP"}),
+         "cy3": ("integrator3", {"RIGHTP", "YACP"}), "cd3": ("integrator3", {"RIGHTP", "DACP"}),
+         "cint3": ("integrator3", {"SUMP", "OUTP"})}
 
 
 class ParameterError(Exception):

@@ -83,6 +83,8 @@ def test_capacitor_units_by_role():
     assert len(units["cint1"]) == 2 and len(units["cint2"]) == 1
     assert units["cd2"] == [(14.42e-6, 14.42e-6)]
     assert units["cs2"] == [(12.9e-6, 12.9e-6)]
+    assert units["cy3"] == [(4.564e-6, 4.564e-6)] and len(units["cint3"]) == 4
+    assert units["cs3"] == units["cd3"] == [(9.13e-6, 9.13e-6)]
 
 
 def test_missing_capacitor_fails():

@@ -1,4 +1,4 @@
-* two integrators with the capacitor units as the parameter script reads them (test case)
+* three integrators with the capacitor units as the parameter script reads them (test case)
 .subckt integrator1 INP INN OUTP OUTN VSS
 X11 rightp leftp cap_cmim l=12.9u w=12.9u
 X12 rightn leftn cap_cmim l=12.9u w=12.9u
@@ -16,4 +16,13 @@ XCDP RIGHTP DACP cap_cmim w=14.42u l=14.42u
 XCDN RIGHTN DACN cap_cmim w=14.42u l=14.42u
 XCIP1 SUMP OUTP cap_cmim w=12.9u l=12.9u
 XCIN1 SUMN OUTN cap_cmim w=12.9u l=12.9u
+.ends
+.subckt integrator3 INP INN OUTP OUTN VSS
+XCSP RIGHTP LEFTP cap_cmim w=9.13u l=9.13u
+XCDP RIGHTP DACP cap_cmim w=9.13u l=9.13u
+XCYP RIGHTP YACP cap_cmim w=4.564u l=4.564u
+XCIP1 SUMP OUTP cap_cmim w=9.13u l=9.13u
+XCIP2 SUMP OUTP cap_cmim w=9.13u l=9.13u
+XCIP3 SUMP OUTP cap_cmim w=9.13u l=9.13u
+XCIP4 SUMP OUTP cap_cmim w=9.13u l=9.13u
 .ends
