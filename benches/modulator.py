@@ -213,11 +213,13 @@ def total_cycles(vins, cycles=CYCLES):
     return segment_start(len(vins) + 1, cycles) + RISE_CYCLES
 
 
-def write_deck(folder, header, netlist, vdd, vins, code, stop, options=FAST, cycles=CYCLES):
-    """The whole-modulator deck in `folder`, on a metered copy of the top; returns it and the blocks' names."""
+def write_deck(folder, header, netlist, vdd, vins, code, stop, files=None, options=FAST, cycles=CYCLES):
+    """The whole-modulator deck in `folder`, on a metered copy of the top; returns it and the blocks' names.
+
+    `files` maps each wrdata file to its vectors, the bench's own by default."""
     deck = folder / "modulator.sp"
     top, blocks = metered_top(folder)
-    files = saves(blocks)
+    files = files or saves(blocks)
     inp, inn = input_waves(vins, cycles)
     deck.write_text(DECK.format(options=options, inputs=" ".join(f"{vin:g}" for vin in vins), code=code, header=header,
                                 netlist=netlist, top=top, vdd=vdd, ramp=RAMP, inp=inp, inn=inn,

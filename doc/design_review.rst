@@ -4,8 +4,9 @@ Design review
 The plan was read against the specification before any circuit was drawn, and each fault that could be shown
 with a concrete case is kept here with its fix and the bench or run that covers it. A second reading of the plan
 added the cases D1 to D5, and a review of the changed plan (the decimator, the margin for extraction and the
-model) added R15 to R18. A review of the CI budget for machines with two cores added R22, the one case of
-that round that concerns the specified loop. Nothing in this table eases a limit of the specification.
+model) added R15 to R18. A review of the CI budget for machines with two cores added R22, and the review of
+the plan for the cascade's second stage added R19 to R21 and R23 to R26. Nothing in this table eases a limit
+of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +164,52 @@ that round that concerns the specified loop. Nothing in this table eases a limit
        each checked once beside its old one at every corner. CI is held to 150 CPU-minutes for the
        specified loop.
      - `time bash .ci/run` on a clean clone (README), and doc/settings_check.csv (`make settings-check`)
+   * - R19
+     - Integrator 2's settling error is not cancelled by the cascade: an error S in its step reaches the output
+       as 4 z^-2 (1 - z^-1) S. OTA2 slews on the largest v2 steps, so one step-error figure in the model hid a
+       loss of about 5 dB.
+     - serious
+     - Integrator 2 at half its capacitors (Cs2 0.125 pF, Cd2 0.1406 pF, Cint2 0.25 pF), ratios kept. The model
+       takes integrator 2's settling as a table over step size and sign.
+     - settling2 deck at every corner (integrator 2 driving Cs3, comparator 1 and its CMFB, steps of 0.05 to
+       0.5 V a side in both signs), read by the model's parameter script; the sndr_cascade row
+   * - R20
+     - With stage 2's bias cut, comparator 2's StrongARM still runs on P2B with both inputs at VDD, so DOUT2
+       would sit high in about half the parts or toggle at random, and 4 times its second difference would
+       reach Y in second-order mode.
+     - serious
+     - The comparator's RUN pin holds its SR latch with Y and YB low, which keeps the output flip-flop low and
+       both DAC switches of stage 2 open. CASC drives RUN of comparator 2 and cuts IOTA3 and ICMP2.
+     - hold deck at every corner (bias off, +-5 mV forced at the latch inputs in both orders, 64 cycles, rows
+       comparator2_hold and comparator2_hold_witness); the whole-circuit run's second-order stretch (rows
+       dout2_held and stage2_bias_off)
+   * - R21
+     - Stage 2's switches and DAC logic would nearly double the load on every phase line, against clock rows
+       with 15 to 39 ps to spare.
+     - serious
+     - Stage 2 has final drivers of its own on the clock generator's pre-driver nodes, and Cy3's switches take a
+       buffered copy of the first stage's DAC controls (dacbuffer).
+     - clocks bench at every corner on both stages' lines in both modes
+   * - R23
+     - The clocks and logic take about 3.3 mW at typical, so the cascade is near the 10 mW limit and OTA2
+       can't simply be doubled.
+     - minor
+     - R19 is met by scaling integrator 2. A full DAC logic copy for Cy3 took the first cut to 10.005 mW at
+       tt, so it was replaced by dacbuffer (design failures, Cascade's second stage).
+     - power row in cascade mode, with each block's supply current printed by the whole-circuit bench
+   * - R24
+     - Cs3 hangs on OTA2's output, so OTA2's phase-1 feedback factor stays and its load grows; the worst of the
+       six states is expected to be OTA3 holding in phase 1.
+     - minor
+     - The OTA bench judges all six states.
+     - ota bench at every corner, printing each state's feedback factor and load
+   * - R25
+     - A 1.0 pF Cint3 buys nothing against the first stage's noise and slows OTA3.
+     - minor
+     - Cint3 = 0.5 pF, Cs3 = Cd3 = 0.125 pF, Cy3 = 31 fF.
+     - sndr_cascade row
+   * - R26
+     - The plan's decimator figures were for a third-order CIC, which folds the cascade's noise into the band.
+     - minor
+     - A fourth-order CIC and a FIR designed again against its droop, with the decimator's issue.
+     - not built yet: the decimator still takes DOUT alone (pending list)

@@ -356,6 +356,23 @@ Model fault lost at one corner
    judged at ss_cold, where OTA1's gain and so the leak are worst on the clean design. The run of 0e99e1b
    caught the fault there with a leak of 0.28 %.
 
+Cascade's second stage
+----------------------
+
+Power over the limit with a second DAC logic for y1
+   The first cut gave integrator3's Cy3 switches a DAC logic block of their own on the first stage's decision
+   and stage 2's phase 2 line, so that the first stage's DAC controls kept their load. The whole-circuit run at
+   tt (commit 20698e8, one input of +0.3 and the two stretches) drew 10.005 mW in cascade mode, over the 10 mW
+   limit. The copy took 83 uA and its P2 input loaded stage 2's largest driver. Cy3 now takes two inverters a
+   line off the first stage's DAC controls (dacbuffer, 15 uA), and the same run with the three inputs drew
+   9.69 mW at the zero input in cascade mode and 8.45 mW in second-order mode.
+
+Hold deck at the configuration's settings
+   The comparator 2 hold deck took 247 s at tt with gear at reltol 1e-4 and a 0.1 ns step limit, for three
+   comparators over 65 cycles. Its figures are counts of held bits, and trapezoidal steps at reltol 1e-3 with a
+   0.2 ns limit gave the same counts (0, 0 and 32 of 64) in 78 s. The deck runs at those, and its reference
+   switch keeps gear at reltol 1e-4 with a 20 ps limit, which the settings check compares.
+
 Decimator
 ---------
 

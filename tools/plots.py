@@ -63,7 +63,8 @@ def loop_waves(work, out, vin, extracted):
     code = trim(NgspiceTester(header_path, netlist_path, folder / "trim")).code
     stop = modulator.COUNT_START + WAVE_CYCLES * modulator.PERIOD
     saves = {"waves.txt": "v(clk) v(dout) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)"}
-    modulator.simulate(modulator.write_deck(folder, header_path, netlist_path, 3.3, [vin], code, stop, saves))
+    deck, _ = modulator.write_deck(folder, header_path, netlist_path, 3.3, [vin], code, stop, saves)
+    modulator.simulate(deck)
     time, (clock, dout, v1p, v1n, v2p, v2n) = read_wrdata(folder / "waves.txt", 6)
     keep = time >= modulator.COUNT_START
     time_ns = (time - modulator.COUNT_START) * 1e9
@@ -130,6 +131,24 @@ def settling_wave(work, out, extracted):
     figure.savefig(out / "settling.png")
 
 
+def spectrum_plot(record, signal_bin, title, path):
+    """Hann-windowed amplitude spectrum of a record, in dB of full scale."""
+    window = numpy.hanning(len(record) + 1)[:-1]
+    spectrum = numpy.abs(numpy.fft.rfft(record * window)) / (window.sum() / 2)
+    frequency = numpy.arange(len(spectrum)) * 48e6 / len(record)
+    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    axes.semilogx(frequency[1:] / 1e6, 20 * numpy.log10(numpy.maximum(spectrum[1:], 1e-12)), linewidth=0.5)
+    axes.axvline(1.0, color="tab:red", linewidth=0.8, label="band edge, 1 MHz")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("amplitude (dBFS, Hann window)")
+    axes.set_title(title, fontsize=8)
+    axes.set_ylim(-150, 5)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def sndr_curves(work, out, extracted):
     header_path, netlist_path, views = slow_hot_folder(work, "sndr", extracted)
     folder = work / "sndr"
@@ -137,38 +156,32 @@ def sndr_curves(work, out, extracted):
     sndr_bench = bench("sndr")
     image = loop.compile_model(folder / "model")
     signal_bin = sndr_bench.coherent_bin(sndr_bench.TONE, samples=sndr_bench.SAMPLES)
-    results = sndr_bench.sweep(image, parameters, folder, signal_bin)
-    level, figures, _ = sndr_bench.best(results)
+    modes = {cascade: sndr_bench.sweep(image, parameters, folder, signal_bin, cascade=cascade)
+             for cascade in (False, True)}
+    peaks = {cascade: sndr_bench.best(results)[:2] for cascade, results in modes.items()}
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    points = [(each, result.sndr_db) for each, result, _ in results if result]
-    axes.plot(*zip(*points), marker="o", markersize=3)
+    for cascade, label in ((False, "second-order mode, DOUT"), (True, "cascade mode, Y")):
+        level, figures = peaks[cascade]
+        points = [(each, result.sndr_db) for each, result, _ in modes[cascade] if result]
+        axes.plot(*zip(*points), marker="o", markersize=3,
+                  label=f"{label}, peak {figures.sndr_db:.1f} dB at {level} dBFS")
     axes.axhline(56, color="tab:red", linewidth=0.8, label="specification, 56 dB")
     axes.set_xlabel("input level (dBFS)")
     axes.set_ylabel("SNDR in 1 MHz (dB)")
-    axes.set_title(f"model at ss_hot, parameters from the block benches; peak {figures.sndr_db:.1f} dB at {level} dBFS",
-                   fontsize=8)
-    axes.legend(fontsize=8)
+    axes.set_title("model at ss_hot, parameters from the block benches, before decimation", fontsize=8)
+    axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "sndr_level.png")
 
-    bits = read_bits(folder / f"record_{level:+.1f}.txt")
-    window = numpy.hanning(len(bits) + 1)[:-1]
-    spectrum = numpy.abs(numpy.fft.rfft(bits * window)) / (window.sum() / 2)
-    frequency = numpy.arange(len(spectrum)) * 48e6 / len(bits)
-    figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=100)
-    axes.semilogx(frequency[1:] / 1e6, 20 * numpy.log10(numpy.maximum(spectrum[1:], 1e-12)), linewidth=0.5)
-    axes.axvline(1.0, color="tab:red", linewidth=0.8, label="band edge, 1 MHz")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("amplitude (dBFS, Hann window)")
-    axes.set_title(f"model output at {level} dBFS, {bin_frequency(signal_bin) / 1e3:.0f} kHz, ss_hot, 2^15 samples",
-                   fontsize=8)
-    axes.set_ylim(-140, 5)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(out / "spectrum.png")
+    tone = f"{bin_frequency(signal_bin) / 1e3:.0f} kHz, ss_hot, 2^15 samples"
+    level = peaks[False][0]
+    spectrum_plot(read_bits(folder / f"record_{level:+.1f}.txt"), signal_bin,
+                  f"DOUT in second-order mode at {level} dBFS, {tone}", out / "spectrum.png")
+    level = peaks[True][0]
+    cascade, _ = sndr_bench.output(image, parameters, folder / "cascade_peak.txt", level, signal_bin, cascade=True)
+    spectrum_plot(cascade, signal_bin, f"Y in cascade mode at {level} dBFS, {tone}", out / "spectrum_cascade.png")
 
 
 def main():

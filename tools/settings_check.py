@@ -36,6 +36,7 @@ DECKS = {
     "offset": (("offset_mv",), 5),
     "trim": (("code", "itest_trimmed_ua", "error_pct", "untrimmed_error_pct", "drift_pct"), None),
     "comparator": (("t_resolve_ns", "comparator_ua"), None),
+    "hold": (("held_a_high_cycles", "held_b_high_cycles", "free_c_high_cycles", "held_dac_max_v"), None),
 }
 THRESHOLD = ("comparator_offset_mv", "comparator_hysteresis_mv")
 AGAINST = {("modulator", "old"): f"one input a run, {OLD_CYCLES} weighed cycles",

@@ -4,28 +4,51 @@ ocadelta is a second-order switched-capacitor sigma-delta modulator IP for the m
 channels of an industrial drive chip, on IHP SG13G2 with sg13_hv devices. It turns a fully differential input
 in a 1 MHz band into a 1-bit stream at 48 MS/s (oversampling ratio 24), from one supply of 3.0 to 3.6 V over
 -40 to 125 C. Full scale is the bench reference, VREFP - VREFN = 1.0 V. Its master bias is trimmed in
-production by a 4-bit code that the shipped Python procedure finds on the tester. A decimator for the chip's
-1.2 V core turns the bitstream into 16-bit words at 4 MS/s.
+production by a 4-bit code that the shipped Python procedure finds on the tester. A static pin CASC adds a
+first-order second stage, which makes the loop the first stage of a 2-1 cascade with a second stream DOUT2.
+A decimator for the chip's 1.2 V core turns the bitstream into 16-bit words at 4 MS/s.
 
 ```
- INP/INN --> integrator1 ---v1--> integrator2 ---v2--> comparator ---y--> outreg --> DOUT
-             Cs1 0.25p (also DAC)  Cs2 0.25p, Cd2 0.281p preamp, latch,     |
-             Cint1 2 x 0.25p       Cint2 0.5p            SR latch           |
-             OTA1, SC CMFB         OTA2, SC CMFB                            |
-             (drawn)                                                        |
- VREFP/N --> DAC switches of both integrators <---- daclogic (y and phase 2) <--+
- VCM ------> CMFB reference, rest level of Cs2 and Cd2
- CLK ------> clockgen --> P1 P1D P2 P2D and complements --> switches, latch
- TRIM[3:0] > bias --> ITEST, OTA and comparator currents, VCMI
+ INP/INN --> integrator1 ---v1--> integrator2 ---v2--+--> comparator ---y1--> outreg --> DOUT
+             Cs1 0.25p (also DAC)  Cs2 0.125p,         |    preamp, latch,  |
+             Cint1 2 x 0.25p       Cd2 0.141p          |    SR latch        +--> daclogic --> DP, DN (stage 1)
+             OTA1, SC CMFB         Cint2 0.25p         |                            |
+             (drawn)               OTA2, SC CMFB       |                            +--> dacbuffer --> Cy3 switches
+                                                       |
+               stage 2, CASC high:                     +--> integrator3 ---v3--> comparator 2 ---y2--> outreg --> DOUT2
+                                                            Cs3 0.125p, Cy3 31f,  RUN = CASC        |
+                                                            Cd3 0.125p, Cint3 0.5p                  +--> daclogic (y2)
+                                                            OTA3, SC CMFB
+ VREFP/N --> DAC switches of the three integrators
+ VCM ------> CMFB reference, rest level of Cs2, Cd2 and stage 2's capacitors
+ CLK ------> clockgen --> P1 P1D P2 P2D and complements (stage 1), P1S P1DS P2S P2DS and complements (stage 2)
+ TRIM[3:0] > bias --> ITEST, OTA and comparator currents, VCMI; CASC switches IOTA3 and ICMP2
 ```
 
 The loop is the Boser-Wooley form with two delaying integrators, a1 = a2 = 0.5 and b2 = 0.5625
 (b2/(a1 a2) = 2.25, the best of three recorded attempts on the SNDR). Each integrator samples on phase 1 and
-integrates on phase 2, with bottom-plate sampling. Both OTAs are one pMOS-input folded cascode cell with
-switched-capacitor common-mode feedback, OTA2 at a third of OTA1's current. The first integrator, with its
-OTA, CMFB, switches and capacitors, is drawn and extracted (see Layout below); every other block is a
-schematic. model/ocadelta.sv is a real-number SystemVerilog model of the loop whose parameters come from
+integrates on phase 2, with bottom-plate sampling. All three OTAs are one pMOS-input folded cascode cell with
+switched-capacitor common-mode feedback, OTA2 and OTA3 at a third of OTA1's current. The first integrator, with
+its OTA, CMFB, switches and capacitors, is drawn and extracted (see Layout below); every other block is a
+schematic. model/ocadelta.sv is a real-number SystemVerilog model of both stages whose parameters come from
 block simulations at each corner, and rtl/ocadelta_decimator.sv is the decimator.
+
+ocadelta has two modes, chosen by the static pin CASC:
+
+| Mode | CASC | What runs | Output |
+|---|---|---|---|
+| second order | low | the specified loop; stage 2 has no bias current and DOUT2 is held low | DOUT |
+| cascade | high | the loop and a first-order second stage on the loop's quantization error | DOUT and DOUT2 |
+
+In cascade mode integrator3 takes v2, the first stage's decision y1 and its own decision y2:
+
+    v3[n+1] = v3[n] + kv v2[n] - ky y1[n] - k3 y2[n]        y2[n] = sign(v3[n])
+
+with kv = 0.25, ky = 0.0625 and k3 = 0.25, so kv/ky = 1/(a1 a2) = 4 and c = ky/k3 = 1/4. The decimator
+forms Y[n] = y1[n-1] + 4 (y2[n] - 2 y2[n-1] + y2[n-2]), in which the first stage's quantization error cancels
+and the second stage's is shaped to third order (measure/cascade.py has the same sum for the model). In
+second-order mode y2 is constant and Y is DOUT a cycle late, so the decimator needs no mode input. The
+decimator of this commit still takes DOUT alone; its cascade form is the next piece of work.
 
 ## Results
 
@@ -135,7 +158,20 @@ The layout PNG is rendered from the GDS by KLayout (`make plots`).
 
 ## Pins
 
-The pins and operating conditions are in [the datasheet](doc/datasheet.rst).
+| Pin | Kind | Level or value |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| CLK | digital in | 48 MHz, VDD CMOS, 50 % duty |
+| INP, INN | analog in | common mode VCM, +-1.0 V differential at full scale |
+| VREFP, VREFN | reference | 2.0 V and 1.0 V from the bench |
+| VCM | reference | 1.5 V from the bench |
+| TRIM3..TRIM0 | digital in | static VDD CMOS, binary-weighted |
+| CASC | digital in | static VDD CMOS; high runs stage 2 (cascade mode), low holds it unbiased |
+| ITEST | analog out | 10 uA at target, sourced into a pin held between 0.5 and 2.0 V |
+| DOUT | digital out | first stage's bitstream, VDD CMOS |
+| DOUT2 | digital out | stage 2's bitstream, VDD CMOS, held low while CASC is low |
+
+The operating conditions are in [the datasheet](doc/datasheet.rst).
 
 ## Production trim
 
