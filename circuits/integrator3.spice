@@ -34,13 +34,13 @@ XSCMN RIGHTN VCMI P1 P1B VDD VSS tgate
 XSSUP RIGHTP SUMP P2 P2B VDD VSS tgate
 XSSUN RIGHTN SUMN P2 P2B VDD VSS tgate
 
-* Cs3 and Cd3 0.125 pF, units of integrator2's Cs2 size; Cy3 31 fF (1.5 fF/um2)
+* Cs3 and Cd3 0.125 pF, units of integrator2's Cs2 size; Cy3 31 fF, a quarter of Cs3 with its edge (41 aF/um) counted
 XCSP RIGHTP LEFTP cap_cmim w=9.13u l=9.13u
 XCSN RIGHTN LEFTN cap_cmim w=9.13u l=9.13u
 XCDP RIGHTP DACP cap_cmim w=9.13u l=9.13u
 XCDN RIGHTN DACN cap_cmim w=9.13u l=9.13u
-XCYP RIGHTP YACP cap_cmim w=4.564u l=4.564u
-XCYN RIGHTN YACN cap_cmim w=4.564u l=4.564u
+XCYP RIGHTP YACP cap_cmim w=4.54u l=4.54u
+XCYN RIGHTN YACN cap_cmim w=4.54u l=4.54u
 
 * Cint3 0.5 pF, four units: with k3 = 1/4, v3 stays inside OTA3's range to -1.5 dBFS, and a larger set buys
 * nothing against the first stage's noise while slowing OTA3 (design review, R25)
