@@ -58,10 +58,11 @@ XMPA1 p1_pre clk1 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMPA2 p1_pre p2d_inv VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMNA1 p1_pre clk1 p1_mid VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMNA2 p1_mid p2d_inv VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* NOR, 30u series pMOS so P1B turns on with P1, 6.5u nMOS so it turns off with P1
+* NOR, 30u series pMOS so P1B turns on with P1. p1_pre also drives P1S, so the clk1b nMOS is cut to 5.6u
+* to keep P1B turning off with P1; at 6.5u it led P1 by 45 ps at ss_hot, which came off phase 1's window.
 XMPB1 p1b_mid clk1b VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB2 p1b_pre p2db_inv p1b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
-XMNB1 p1b_pre clk1b VSS VSS sg13_hv_nmos w=6.5u l=0.45u
+XMNB1 p1b_pre clk1b VSS VSS sg13_hv_nmos w=5.6u l=0.45u
 XMNB2 p1b_pre p2db_inv VSS VSS sg13_hv_nmos w=6.5u l=0.45u
 * AOI for P1D, the hold nMOS only keeps the node low
 XMPL1 p1d_up clk1 VDD VDD sg13_hv_pmos w=14u l=0.4u ng=2
@@ -79,17 +80,20 @@ XMNK2 p1db_pre p2db_inv p1db_dn VSS sg13_hv_nmos w=7u l=0.45u
 XMNK3 p1db_dn p1b_hold VSS VSS sg13_hv_nmos w=7u l=0.45u
 
 * phase 2 gates: P2 = not clk2 and not P1D, P2D = that or p2_hold
-* NAND, 24u series nMOS for the 76u P2 driver
-XMPA3 p2_pre clk2b VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
+* NAND, 24u series nMOS for the 76u P2 driver. p2_pre also drives P2S, as heavy as P2, so the clk2b pMOS
+* that ends phase 2 is 32u. At 20u P2 fell 0.13 ns after P2B at ss_hot and 21 ps closer to P2D at ff_cold.
+XMPA3 p2_pre clk2b VDD VDD sg13_hv_pmos w=32u l=0.4u ng=2
 XMPA4 p2_pre p1d_inv VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 XMNA3 p2_pre clk2b p2_mid VSS sg13_hv_nmos w=24u l=0.45u ng=2
 XMNA4 p2_mid p1d_inv VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
-* NOR, 11u nMOS so P2B turns off with the slower P2
+* NOR, 6.5u clk2 nMOS so P2B turns off with P2
 XMPB3 p2b_mid clk2 VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB4 p2b_pre p1db_inv p2b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
-XMNB3 p2b_pre clk2 VSS VSS sg13_hv_nmos w=11u l=0.45u
+XMNB3 p2b_pre clk2 VSS VSS sg13_hv_nmos w=6.5u l=0.45u
 XMNB4 p2b_pre p1db_inv VSS VSS sg13_hv_nmos w=11u l=0.45u
 * AOI for P2D and OAI for P2DB, smaller than phase 1's for the lighter lines
+* The OAI's clk2 and hold nMOS are 10u, so P2DB opens and phase 1 starts 20 ps sooner at ss_hot. The
+* phase-1 window needs it there, and the non-overlap keeps 19 ps over its floor at ff_cold.
 XMPL4 p2d_up clk2b VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL5 p2d_up p1d_inv VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL6 p2d_pre p2_hold p2d_up VDD sg13_hv_pmos w=12u l=0.4u ng=2
@@ -99,9 +103,9 @@ XMNL6 p2d_pre p2_hold VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMPK4 p2db_up clk2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPK5 p2db_pre p1db_inv p2db_up VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPK6 p2db_pre p2b_hold VDD VDD sg13_hv_pmos w=4u l=0.4u
-XMNK4 p2db_pre clk2 p2db_dn VSS sg13_hv_nmos w=7u l=0.45u
+XMNK4 p2db_pre clk2 p2db_dn VSS sg13_hv_nmos w=10u l=0.45u
 XMNK5 p2db_pre p1db_inv p2db_dn VSS sg13_hv_nmos w=7u l=0.45u
-XMNK6 p2db_dn p2b_hold VSS VSS sg13_hv_nmos w=7u l=0.45u
+XMNK6 p2db_dn p2b_hold VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * cross-coupled pairs
 * A NAND and a NOR never switch together over corners. Without these the complement lines lagged their
@@ -163,26 +167,32 @@ XMN7 P2D p2d_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
 XMP8 P2DB p2db_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
 XMN8 P2DB p2db_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
 
-* stage 2 drivers, each sized to its lines against the stage 1 driver on the same pre-driver node
+* stage 2 drivers
+* Each is sized so that its line crosses mid-supply within 10 ps of the stage 1 line on the same pre-driver
+* node at ss_hot, except where noted. A larger driver loads the node that both lines share.
 * P1S and P1BS: integrator3's right plates and its CMFB, half of P1's gates
-XMS1 P1S p1_pre VDD VDD sg13_hv_pmos w=14u l=0.4u ng=2
-XNS1 P1S p1_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMS2 P1BS p1b_pre VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
-XNS2 P1BS p1b_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMS1 P1S p1_pre VDD VDD sg13_hv_pmos w=11u l=0.4u ng=2
+XNS1 P1S p1_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMS2 P1BS p1b_pre VDD VDD sg13_hv_pmos w=8.5u l=0.4u ng=2
+* 4u so P1BS closes after P1B, for stage 2's non-overlap into phase 1 at ff_cold
+XNS2 P1BS p1b_pre VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
 * P1DS and P1DBS: integrator3's six left-plate gates, no feedback RC
-XMS3 P1DS p1d_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
-XNS3 P1DS p1d_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
-XMS4 P1DBS p1db_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
-XNS4 P1DBS p1db_pre VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMS3 P1DS p1d_pre VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+XNS3 P1DS p1d_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMS4 P1DBS p1db_pre VDD VDD sg13_hv_pmos w=13u l=0.4u ng=2
+XNS4 P1DBS p1db_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
 * P2S: integrator3's summing switches, its CMFB and two DAC logic blocks (y2 and the copy of y1), as heavy as P2
-XMS5 P2S p2_pre VDD VDD sg13_hv_pmos w=52u l=0.4u ng=4
-XNS5 P2S p2_pre VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
+* The DAC logic holds its switches longer after a slower fall of its P2 input, and stage 2's DAC lines are
+* lighter than stage 1's, so the nMOS is only 17u. With 32u the DAC switches opened 0.1995 ns after P2S at
+* ff_cold.
+XMS5 P2S p2_pre VDD VDD sg13_hv_pmos w=75u l=0.4u ng=4
+XNS5 P2S p2_pre VSS VSS sg13_hv_nmos w=17u l=0.45u ng=2
 * P2BS: the switches and comparator 2's latch clock
-XMS6 P2BS p2b_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=4
-XNS6 P2BS p2b_pre VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* P2DS and P2DBS: Cs3's two rest switches
-XMS7 P2DS p2d_pre VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
-XNS7 P2DS p2d_pre VSS VSS sg13_hv_nmos w=4u l=0.45u
-XMS8 P2DBS p2db_pre VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
-XNS8 P2DBS p2db_pre VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMS6 P2BS p2b_pre VDD VDD sg13_hv_pmos w=10.6u l=0.4u ng=4
+XNS6 P2BS p2b_pre VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2
+* P2DS and P2DBS: Cs3's two rest switches, opened later than their pairs in stage 1 to follow the slower P2S
+XMS7 P2DS p2d_pre VDD VDD sg13_hv_pmos w=7.4u l=0.4u ng=2
+XNS7 P2DS p2d_pre VSS VSS sg13_hv_nmos w=4.4u l=0.45u
+XMS8 P2DBS p2db_pre VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2
+XNS8 P2DBS p2db_pre VSS VSS sg13_hv_nmos w=3.5u l=0.45u
 .ends
