@@ -58,8 +58,9 @@ XMPA1 p1_pre clk1 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMPA2 p1_pre p2d_inv VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMNA1 p1_pre clk1 p1_mid VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMNA2 p1_mid p2d_inv VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* NOR, 30u series pMOS so P1B turns on with P1. p1_pre also drives P1S, so the clk1b nMOS is cut to 5.6u
-* to keep P1B turning off with P1; at 6.5u it led P1 by 45 ps at ss_hot, which came off phase 1's window.
+* NOR, 30u series pMOS so P1B turns on with P1. p1_pre also drives P1S, so the clk1b nMOS is cut to 5.6u,
+* which holds P1B on longer (30 ps ahead of P1 at ss_hot, against 44 ps at 6.5u) and moves window from
+* phase 2 to phase 1.
 XMPB1 p1b_mid clk1b VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB2 p1b_pre p2db_inv p1b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMNB1 p1b_pre clk1b VSS VSS sg13_hv_nmos w=5.6u l=0.45u
@@ -81,19 +82,20 @@ XMNK3 p1db_dn p1b_hold VSS VSS sg13_hv_nmos w=7u l=0.45u
 
 * phase 2 gates: P2 = not clk2 and not P1D, P2D = that or p2_hold
 * NAND, 24u series nMOS for the 76u P2 driver. p2_pre also drives P2S, as heavy as P2, so the clk2b pMOS
-* that ends phase 2 is 32u. At 20u P2 fell 0.13 ns after P2B at ss_hot and 21 ps closer to P2D at ff_cold.
+* that ends phase 2 is 32u. At 20u P2 fell 0.13 ns after P2B at ss_hot, and P2DB rose only 0.21 ns after
+* P2 fell at ff_cold.
 XMPA3 p2_pre clk2b VDD VDD sg13_hv_pmos w=32u l=0.4u ng=2
 XMPA4 p2_pre p1d_inv VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 XMNA3 p2_pre clk2b p2_mid VSS sg13_hv_nmos w=24u l=0.45u ng=2
 XMNA4 p2_mid p1d_inv VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
-* NOR, 6.5u clk2 nMOS so P2B turns off with P2
+* NOR, 6.5u clk2 nMOS so P2B turns off with P2, since any lead of P2B comes off phase 2's window
 XMPB3 p2b_mid clk2 VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB4 p2b_pre p1db_inv p2b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMNB3 p2b_pre clk2 VSS VSS sg13_hv_nmos w=6.5u l=0.45u
 XMNB4 p2b_pre p1db_inv VSS VSS sg13_hv_nmos w=11u l=0.45u
 * AOI for P2D and OAI for P2DB, smaller than phase 1's for the lighter lines
-* The OAI's clk2 and hold nMOS are 10u, so P2DB opens and phase 1 starts 20 ps sooner at ss_hot. The
-* phase-1 window needs it there, and the non-overlap keeps 19 ps over its floor at ff_cold.
+* The OAI's clk2 and hold nMOS are 10u, not 7u, so P2DB opens and phase 1 starts sooner. That gives phase 1
+* 20 ps more window at ss_hot and costs 11 ps of non-overlap at ff_cold, which has room for it.
 XMPL4 p2d_up clk2b VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL5 p2d_up p1d_inv VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL6 p2d_pre p2_hold p2d_up VDD sg13_hv_pmos w=12u l=0.4u ng=2
@@ -190,7 +192,8 @@ XNS5 P2S p2_pre VSS VSS sg13_hv_nmos w=17u l=0.45u ng=2
 * P2BS: the switches and comparator 2's latch clock
 XMS6 P2BS p2b_pre VDD VDD sg13_hv_pmos w=10.6u l=0.4u ng=4
 XNS6 P2BS p2b_pre VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2
-* P2DS and P2DBS: Cs3's two rest switches, opened later than their pairs in stage 1 to follow the slower P2S
+* P2DS and P2DBS: Cs3's two rest switches. P2DBS's 5u pMOS lets it open with P2DS, late enough after the
+* slower P2S, and P2DS's 4.4u nMOS opens it early enough for the non-overlap into phase 1 at ff_cold.
 XMS7 P2DS p2d_pre VDD VDD sg13_hv_pmos w=7.4u l=0.4u ng=2
 XNS7 P2DS p2d_pre VSS VSS sg13_hv_nmos w=4.4u l=0.45u
 XMS8 P2DBS p2db_pre VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2
