@@ -1,6 +1,8 @@
 * two-phase non-overlapping clock generator with late phases and switch drivers
-* P1S to P2DBS are the cascade's second stage's lines: drivers of their own on the same pre-driver nodes, so
-* the first stage's lines and the feedback keep their load (design review, R21).
+* P1S to P2DBS are the cascade's second stage's lines. Each has a driver of its own behind two inverters on the
+* first stage's pre-driver node, so the first stage's lines, their pre-driver nodes and the feedback keep
+* their load (design review, R21). The two inverters delay stage 2 by as much as dacbuffer delays Cy3's copy
+* of the DAC controls, so stage 2's lines and that copy keep the first stage's relative timing.
 .subckt clockgen CLK P1 P1B P1D P1DB P2 P2B P2D P2DB P1S P1BS P1DS P1DBS P2S P2BS P2DS P2DBS VDD VSS
 
 * clock pairs
@@ -58,12 +60,10 @@ XMPA1 p1_pre clk1 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMPA2 p1_pre p2d_inv VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
 XMNA1 p1_pre clk1 p1_mid VSS sg13_hv_nmos w=10u l=0.45u ng=2
 XMNA2 p1_mid p2d_inv VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2
-* NOR, 30u series pMOS so P1B turns on with P1. p1_pre also drives P1S, so the clk1b nMOS is cut to 5.6u,
-* which holds P1B on longer (30 ps ahead of P1 at ss_hot, against 44 ps at 6.5u) and moves window from
-* phase 2 to phase 1.
+* NOR, 30u series pMOS so P1B turns on with P1, 6.5u nMOS so it turns off with P1
 XMPB1 p1b_mid clk1b VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB2 p1b_pre p2db_inv p1b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
-XMNB1 p1b_pre clk1b VSS VSS sg13_hv_nmos w=5.6u l=0.45u
+XMNB1 p1b_pre clk1b VSS VSS sg13_hv_nmos w=6.5u l=0.45u
 XMNB2 p1b_pre p2db_inv VSS VSS sg13_hv_nmos w=6.5u l=0.45u
 * AOI for P1D, the hold nMOS only keeps the node low
 XMPL1 p1d_up clk1 VDD VDD sg13_hv_pmos w=14u l=0.4u ng=2
@@ -81,21 +81,17 @@ XMNK2 p1db_pre p2db_inv p1db_dn VSS sg13_hv_nmos w=7u l=0.45u
 XMNK3 p1db_dn p1b_hold VSS VSS sg13_hv_nmos w=7u l=0.45u
 
 * phase 2 gates: P2 = not clk2 and not P1D, P2D = that or p2_hold
-* NAND, 24u series nMOS for the 76u P2 driver. p2_pre also drives P2S, as heavy as P2, so the clk2b pMOS
-* that ends phase 2 is 32u. At 20u P2 fell 0.13 ns after P2B at ss_hot, and P2DB rose only 0.21 ns after
-* P2 fell at ff_cold.
-XMPA3 p2_pre clk2b VDD VDD sg13_hv_pmos w=32u l=0.4u ng=2
+* NAND, 24u series nMOS for the 76u P2 driver
+XMPA3 p2_pre clk2b VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 XMPA4 p2_pre p1d_inv VDD VDD sg13_hv_pmos w=20u l=0.4u ng=2
 XMNA3 p2_pre clk2b p2_mid VSS sg13_hv_nmos w=24u l=0.45u ng=2
 XMNA4 p2_mid p1d_inv VSS VSS sg13_hv_nmos w=24u l=0.45u ng=2
-* NOR, 6.5u clk2 nMOS so P2B turns off with P2, since any lead of P2B comes off phase 2's window
+* NOR, 11u nMOS so P2B turns off with the slower P2
 XMPB3 p2b_mid clk2 VDD VDD sg13_hv_pmos w=30u l=0.4u ng=6
 XMPB4 p2b_pre p1db_inv p2b_mid VDD sg13_hv_pmos w=30u l=0.4u ng=6
-XMNB3 p2b_pre clk2 VSS VSS sg13_hv_nmos w=6.5u l=0.45u
+XMNB3 p2b_pre clk2 VSS VSS sg13_hv_nmos w=11u l=0.45u
 XMNB4 p2b_pre p1db_inv VSS VSS sg13_hv_nmos w=11u l=0.45u
 * AOI for P2D and OAI for P2DB, smaller than phase 1's for the lighter lines
-* The OAI's clk2 and hold nMOS are 10u, not 7u, so P2DB opens and phase 1 starts sooner. That gives phase 1
-* 20 ps more window at ss_hot and costs 11 ps of non-overlap at ff_cold, which has room for it.
 XMPL4 p2d_up clk2b VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL5 p2d_up p1d_inv VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPL6 p2d_pre p2_hold p2d_up VDD sg13_hv_pmos w=12u l=0.4u ng=2
@@ -105,9 +101,9 @@ XMNL6 p2d_pre p2_hold VSS VSS sg13_hv_nmos w=2u l=0.45u
 XMPK4 p2db_up clk2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPK5 p2db_pre p1db_inv p2db_up VDD sg13_hv_pmos w=12u l=0.4u ng=2
 XMPK6 p2db_pre p2b_hold VDD VDD sg13_hv_pmos w=4u l=0.4u
-XMNK4 p2db_pre clk2 p2db_dn VSS sg13_hv_nmos w=10u l=0.45u
+XMNK4 p2db_pre clk2 p2db_dn VSS sg13_hv_nmos w=7u l=0.45u
 XMNK5 p2db_pre p1db_inv p2db_dn VSS sg13_hv_nmos w=7u l=0.45u
-XMNK6 p2db_dn p2b_hold VSS VSS sg13_hv_nmos w=10u l=0.45u
+XMNK6 p2db_dn p2b_hold VSS VSS sg13_hv_nmos w=7u l=0.45u
 
 * cross-coupled pairs
 * A NAND and a NOR never switch together over corners. Without these the complement lines lagged their
@@ -169,33 +165,62 @@ XMN7 P2D p2d_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
 XMP8 P2DB p2db_pre VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
 XMN8 P2DB p2db_pre VSS VSS sg13_hv_nmos w=8u l=0.45u
 
-* stage 2 drivers
-* Each is sized so that its line crosses mid-supply within 10 ps of the stage 1 line on the same pre-driver
-* node at ss_hot, except where noted. A larger driver loads the node that both lines share.
+* stage 2 delay pairs, a small first inverter on each pre-driver node
+XMA1 p1_d1 p1_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA1 p1_d1 p1_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB1 p1_d2 p1_d1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XNB1 p1_d2 p1_d1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMA2 p1b_d1 p1b_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA2 p1b_d1 p1b_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB2 p1b_d2 p1b_d1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XNB2 p1b_d2 p1b_d1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMA3 p1d_d1 p1d_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA3 p1d_d1 p1d_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB3 p1d_d2 p1d_d1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XNB3 p1d_d2 p1d_d1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMA4 p1db_d1 p1db_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA4 p1db_d1 p1db_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB4 p1db_d2 p1db_d1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XNB4 p1db_d2 p1db_d1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+* P2S's driver is the largest, so its pair steps up by three. It is strong on the edge that opens P2S, because
+* P2S's heavy line otherwise opens late against P2DS and stage 2's phase 1 at ff_cold.
+XMA5 p2_d1 p2_pre VDD VDD sg13_hv_pmos w=3u l=0.4u
+XNA5 p2_d1 p2_pre VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMB5 p2_d2 p2_d1 VDD VDD sg13_hv_pmos w=16u l=0.4u ng=2
+XNB5 p2_d2 p2_d1 VSS VSS sg13_hv_nmos w=6u l=0.45u
+XMA6 p2b_d1 p2b_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA6 p2b_d1 p2b_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB6 p2b_d2 p2b_d1 VDD VDD sg13_hv_pmos w=4u l=0.4u
+XNB6 p2b_d2 p2b_d1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+XMA7 p2d_d1 p2d_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA7 p2d_d1 p2d_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB7 p2d_d2 p2d_d1 VDD VDD sg13_hv_pmos w=3u l=0.4u
+XNB7 p2d_d2 p2d_d1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+XMA8 p2db_d1 p2db_pre VDD VDD sg13_hv_pmos w=2u l=0.4u
+XNA8 p2db_d1 p2db_pre VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMB8 p2db_d2 p2db_d1 VDD VDD sg13_hv_pmos w=3u l=0.4u
+XNB8 p2db_d2 p2db_d1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u
+
+* stage 2 drivers, sized to their lines as the first stage's are
 * P1S and P1BS: integrator3's right plates and its CMFB, half of P1's gates
-XMS1 P1S p1_pre VDD VDD sg13_hv_pmos w=11u l=0.4u ng=2
-XNS1 P1S p1_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMS2 P1BS p1b_pre VDD VDD sg13_hv_pmos w=8.5u l=0.4u ng=2
-* 4u so P1BS closes after P1B, for stage 2's non-overlap into phase 1 at ff_cold
-XNS2 P1BS p1b_pre VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
+XMS1 P1S p1_d2 VDD VDD sg13_hv_pmos w=14u l=0.4u ng=2
+XNS1 P1S p1_d2 VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2
+XMS2 P1BS p1b_d2 VDD VDD sg13_hv_pmos w=10u l=0.4u ng=2
+XNS2 P1BS p1b_d2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
 * P1DS and P1DBS: integrator3's six left-plate gates, no feedback RC
-XMS3 P1DS p1d_pre VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
-XNS3 P1DS p1d_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMS4 P1DBS p1db_pre VDD VDD sg13_hv_pmos w=13u l=0.4u ng=2
-XNS4 P1DBS p1db_pre VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-* P2S: integrator3's summing switches, its CMFB and two DAC logic blocks (y2 and the copy of y1), as heavy as P2
-* The DAC logic holds its switches longer after a slower fall of its P2 input, and stage 2's DAC lines are
-* lighter than stage 1's, so the nMOS is only 17u. With 32u the DAC switches opened 0.1995 ns after P2S at
-* ff_cold.
-XMS5 P2S p2_pre VDD VDD sg13_hv_pmos w=75u l=0.4u ng=4
-XNS5 P2S p2_pre VSS VSS sg13_hv_nmos w=17u l=0.45u ng=2
+XMS3 P1DS p1d_d2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+XNS3 P1DS p1d_d2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+XMS4 P1DBS p1db_d2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+XNS4 P1DBS p1db_d2 VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+* P2S: integrator3's summing switches, its CMFB and stage 2's DAC logic, half of P2's load
+XMS5 P2S p2_d2 VDD VDD sg13_hv_pmos w=28u l=0.4u ng=4
+XNS5 P2S p2_d2 VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2
 * P2BS: the switches and comparator 2's latch clock
-XMS6 P2BS p2b_pre VDD VDD sg13_hv_pmos w=10.6u l=0.4u ng=4
-XNS6 P2BS p2b_pre VSS VSS sg13_hv_nmos w=6.3u l=0.45u ng=2
-* P2DS and P2DBS: Cs3's two rest switches. P2DBS's 5u pMOS lets it open with P2DS, late enough after the
-* slower P2S, and P2DS's 4.4u nMOS opens it early enough for the non-overlap into phase 1 at ff_cold.
-XMS7 P2DS p2d_pre VDD VDD sg13_hv_pmos w=7.4u l=0.4u ng=2
-XNS7 P2DS p2d_pre VSS VSS sg13_hv_nmos w=4.4u l=0.45u
-XMS8 P2DBS p2db_pre VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2
-XNS8 P2DBS p2db_pre VSS VSS sg13_hv_nmos w=3.5u l=0.45u
+XMS6 P2BS p2b_d2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2
+XNS6 P2BS p2b_d2 VSS VSS sg13_hv_nmos w=7u l=0.45u ng=2
+* P2DS and P2DBS: Cs3's two rest switches
+XMS7 P2DS p2d_d2 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XNS7 P2DS p2d_d2 VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMS8 P2DBS p2db_d2 VDD VDD sg13_hv_pmos w=8u l=0.4u ng=2
+XNS8 P2DBS p2db_d2 VSS VSS sg13_hv_nmos w=4u l=0.45u
 .ends

@@ -367,6 +367,27 @@ Power over the limit with a second DAC logic for y1
    line off the first stage's DAC controls (dacbuffer, 15 uA), and the same run with the three inputs drew
    9.69 mW at the zero input in cascade mode and 8.45 mW in second-order mode.
 
+Window short at ss_hot with stage 2 on the first stage's pre-driver nodes
+   With stage 2's drivers on the same pre-driver nodes as the first stage's, p2_pre carried twice its load,
+   and the clocks bench gave stage 1 a window of 9.189 ns at ss_hot (P2 fell 95 to 134 ps after P2B), while
+   stage 2's lines led stage 1's by 10 to 27 ps and P2S lagged by 25 to 35 ps. Resizing four stage 1 gates
+   and every stage 2 driver made all rows hold at the four corners (the clocks helper's runs on commit
+   436b1a7, with a DAC logic copy on P2S for Cy3).
+
+Stage 2's copy of the DAC controls late against stage 2's lines
+   With dacbuffer in place of that DAC logic copy, on the same clock generator, Cy3's lines turned on about
+   0.3 ns after stage 1's DP at ss_hot, so stage 2's phase 2 window fell to 8.94 ns, its early-to-late delay
+   rose to 0.65 ns and its non-overlap into phase 1 fell to 0.23 ns (clocks bench, four corners, on the
+   working tree after commit 734cc22). Stage 2's drivers now sit behind two inverters of their own on the
+   pre-driver nodes, which delay them as much as dacbuffer delays Cy3's copy, and the first stage's gates
+   are back at their sizes before the cascade, since their pre-driver nodes carry only the small first
+   inverters. At ff_cold stage 2's early-to-late delay was then 0.172 ns and its non-overlap 0.279 ns,
+   because P2S's heavier line opened late against P2DS and against stage 2's phase 1. Making the phase 1
+   pairs slow to close took stage 2's phase 1 window at ss_hot to 9.137 ns, and making P2S's pair fast to
+   open took its phase 2 window there to 9.154 ns, since Cy3's copy then set the window's start. P2S's pair
+   is now strong on its opening edge by a smaller step, and dacbuffer's inverters are four times the first
+   cut's, so the copy lags by about 70 ps at ff_cold (clocks bench at the four corners after each change).
+
 Hold deck at the configuration's settings
    The comparator 2 hold deck took 247 s at tt with gear at reltol 1e-4 and a 0.1 ns step limit, for three
    comparators over 65 cycles. Its figures are counts of held bits, and trapezoidal steps at reltol 1e-3 with a
