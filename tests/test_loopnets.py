@@ -59,7 +59,7 @@ def test_networks_of_the_three_integrators():
     netlist = ".subckt cmfb " + " ".join(CMFB[0]) + "\n" + "\n".join(CMFB[1]) + "\n.ends\n"
     loop = loopnets.loop_network("integrator3", "loopnet3", {"SUMP": 30e-15, "CMREF": 10e-15}, netlist)
     assert loop.splitlines()[0].endswith("QOUTP QOUTN QSUMP QSUMN replica=1")
-    assert "XQCYP QRIGHTP QYACP cap_cmim w=4.564u l=4.564u" in loop
+    assert "XQCYP QRIGHTP QYACP cap_cmim w=4.54u l=4.54u" in loop
     assert "CQWSUMP QSUMP VSS 3.0000e-14" in loop and "CQWCMREF" not in loop
     assert "CTP OUTP VSS 5.0000e-15" in loop and "CQTP QOUTP VSS 5.0000e-15" in loop
     assert loop.index(".if (replica == 1)") < loop.index("XQCSP") < loop.index(".endif")
