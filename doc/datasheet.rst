@@ -6,7 +6,9 @@ channels of an industrial drive chip, on IHP SG13G2 with sg13_hv devices. It tur
 in a 1 MHz band into a 1-bit stream at 48 MS/s (oversampling ratio 24), from one supply of 3.0 to 3.6 V over
 -40 to 125 C. Full scale is the bench reference, VREFP - VREFN = 1.0 V, so a full-scale sine is 1.0 V
 differential peak. A 4-bit production trim sets the master bias, and a Python procedure finds the code on the
-tester. A decimator for the chip's 1.2 V core turns the stream into 16-bit words at 4 MS/s.
+tester. A static pin CASC adds a first-order second stage, which makes the loop the first stage of a 2-1
+cascade with a second stream DOUT2. A decimator for the chip's 1.2 V core turns the stream into 16-bit words
+at 4 MS/s.
 
 The loop is the Boser-Wooley form with two delaying integrators::
 
@@ -14,20 +16,45 @@ The loop is the Boser-Wooley form with two delaying integrators::
     v2[n+1] = v2[n] + a2 v1[n] - b2 y[n]        y[n] = sign(v2[n])
 
 with a1 = a2 = 0.5 and b2 = 0.5625, so b2/(a1 a2) = 2.25. Integrator1 uses one 0.25 pF cap_cmim capacitor a
-side both to sample the input and as its DAC, into 0.5 pF. Integrator2 samples v1 on 0.25 pF and has a DAC
-capacitor of its own, Cd2 = 0.281 pF, into 0.5 pF. Both OTAs are one pMOS-input folded-cascode cell with
-switched-capacitor common-mode feedback, OTA2 at a third of OTA1's current. The comparator has a preamplifier,
-a regenerative latch and an SR latch, and its offset is not trimmed. Integrator1 (OTA, CMFB, switches and
-capacitors) is drawn and extracted; every other block is a schematic.
+side both to sample the input and as its DAC, into 0.5 pF. Integrator2 samples v1 on 0.125 pF and has a DAC
+capacitor of its own, Cd2 = 0.1406 pF, into 0.25 pF. All three OTAs are one pMOS-input folded-cascode cell
+with switched-capacitor common-mode feedback, OTA2 and OTA3 at a third of OTA1's current. The comparators
+have a preamplifier, a regenerative latch and an SR latch, and their offset is not trimmed. Integrator1 (OTA,
+CMFB, switches and capacitors) is drawn and extracted; every other block is a schematic.
+
+With CASC high, integrator3 takes v2 on Cs3 = 0.125 pF, the first stage's decision on Cy3 = 31 fF and its own
+decision on Cd3 = 0.125 pF, into 0.5 pF::
+
+    v3[n+1] = v3[n] + kv v2[n] - ky y1[n] - k3 y2[n]        y2[n] = sign(v3[n])
+
+with kv = 0.25, ky = 0.0625 and k3 = 0.25. Stage 2 is then a first-order loop on u2 = c (v2 kv/ky - y1),
+which is -c times the first stage's quantization error, with c = ky/k3 = 1/4. The decimator forms
+
+    Y[n] = y1[n-1] + 4 (y2[n] - 2 y2[n-1] + y2[n-2])
+
+in which the first stage's error cancels and stage 2's is shaped to third order. With CASC low stage 2 has
+no bias, comparator 2 holds its SR latch with both outputs low, so DOUT2 stays low and stage 2's DAC stays
+open, and Y is DOUT a cycle late. The decimator of this release still takes DOUT alone (What is not met).
+
+============  =====  ===================================================  ===========
+Mode          CASC   What runs                                            Output
+============  =====  ===================================================  ===========
+second order  low    the specified loop; stage 2 unbiased, DOUT2 low      DOUT
+cascade       high   the loop and stage 2, on stage 2's own clock lines   DOUT, DOUT2
+============  =====  ===================================================  ===========
 
 ::
 
-    INP/INN --> integrator1 ---v1--> integrator2 ---v2--> comparator ---y--> outreg --> DOUT
-                Cs1 0.25p (DAC too)   Cs2 0.25p, Cd2 0.281p  preamp, latch,     |
-                Cint1 0.5p            Cint2 0.5p             SR latch           |
-    VREFP/N --> DAC switches of both integrators <---- daclogic (y and phase 2) <--+
-    CLK ------> clockgen --> phases 1 and 2, early and late, to every switch and the latch
-    TRIM[3:0] > bias --> ITEST, OTA and comparator currents, VCMI
+    INP/INN --> integrator1 ---v1--> integrator2 ---v2--+--> comparator ---y1--> outreg --> DOUT
+                Cs1 0.25p (DAC too)   Cs2 0.125p,         |    preamp, latch,  |
+                Cint1 0.5p            Cd2 0.141p          |    SR latch        +--> daclogic, dacbuffer
+                                      Cint2 0.25p         |
+                                                          +--> integrator3 ---v3--> comparator 2 ---y2--> outreg --> DOUT2
+                                                               Cs3 0.125p, Cy3 31f,  RUN = CASC      |
+                                                               Cd3 0.125p, Cint3 0.5p                +--> daclogic
+    VREFP/N --> DAC switches of the three integrators
+    CLK ------> clockgen --> phases 1 and 2, early and late, for each stage, to every switch and latch
+    TRIM[3:0] > bias --> ITEST, OTA and comparator currents, VCMI; CASC switches IOTA3 and ICMP2
 
 Pins
 ----
@@ -42,7 +69,9 @@ VREFP, VREFN   reference    2.0 V and 1.0 V from the bench
 VCM            reference    1.5 V from the bench
 TRIM3..TRIM0   digital in   static VDD CMOS, binary-weighted, TRIM3 the most significant
 ITEST          analog out   10 uA at target, sourced into a pin held between 0.5 and 2.0 V
+CASC           digital in   static VDD CMOS; high runs stage 2 (cascade mode), low holds it unbiased
 DOUT           digital out  bitstream, 1 for positive feedback; changes just after CLK falls
+DOUT2          digital out  stage 2's bitstream, with DOUT's timing; held low while CASC is low
 =============  ===========  =====================================================================
 
 Operating conditions
@@ -379,8 +408,11 @@ ss_hot, with integrator1 and the OTA extracted (tools/plots.py on the settling b
 
 .. image:: plots/spectrum.png
 
-The model's SNDR against input level and its output spectrum at the peak, at ss_hot, with the parameters that
-the block decks gave there (tools/plots.py, commit 0e99e1b; the same figures as the sndr bench of run A).
+.. image:: plots/spectrum_cascade.png
+
+The model's SNDR against input level in both modes, DOUT's spectrum at the second-order peak and the
+cascade's Y at its peak, before decimation, at ss_hot with the parameters that the block decks gave there
+(tools/plots.py `--only sndr`, on the circuits of commit b969972).
 
 .. image:: plots/loop_waves.png
 

@@ -388,6 +388,16 @@ Stage 2's copy of the DAC controls late against stage 2's lines
    is now strong on its opening edge by a smaller step, and dacbuffer's inverters are four times the first
    cut's, so the copy lags by about 70 ps at ff_cold (clocks bench at the four corners after each change).
 
+Stage 2's density in the model against the transistors
+   In run D (commit b969972) the model's stage-2 density differed from the transistors' by up to 0.0559 (tt,
+   zero input), over the 0.02 of the project's row, at 6 of the 12 inputs and corners, while the
+   transistors' stage 2 followed the mean of its own sampled input within 0.0028 everywhere. Over 64 cycles
+   stage 2's density is (1 + mean u2)/2 with u2 = c (4 v2 - y1), so it reads the mean of v2 over the window.
+   At a DC input that mean is set by the limit cycle that the first stage falls into, from -0.041 to +0.054
+   at the zero input over the four corners, and the model and the circuit fall into different cycles,
+   although their DOUT densities agree within 0.0028. The row stays as written, on the pending list, until
+   the comparison is made on what both must share.
+
 Hold deck at the configuration's settings
    The comparator 2 hold deck took 247 s at tt with gear at reltol 1e-4 and a 0.1 ns step limit, for three
    comparators over 65 cycles. Its figures are counts of held bits, and trapezoidal steps at reltol 1e-3 with a
