@@ -19,8 +19,8 @@ signoff:
 
 # whole modulator at typical through the DC inputs VIN (of full scale) in turn, with the model beside it
 modulator: extract
-	@echo "make modulator: trim, then the whole modulator from power-up through the inputs $(VIN) at tt, with the"
-	@echo "model's block decks and the model beside it, about 14 minutes for three inputs; signoff prints when it ends"
+	@echo "make modulator: trim, then the whole modulator from power-up in cascade mode through the inputs $(VIN) and both"
+	@echo "modes at tt, with the block decks and the model beside it, about 16 minutes; signoff prints when it ends"
 	signoff sim signoff/ocadelta.toml modulator --corner tt --at "vin_dc=$(VIN)"
 
 # the model's SNDR over input level at ss_hot, with its parameters from the block decks there

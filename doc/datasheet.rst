@@ -95,18 +95,15 @@ and 50 ohm for the block benches), and the references through 20 ohm with 100 pF
 Performance
 -----------
 
-Every extracted and model figure below comes from one run of `.ci/run` on a clean clone of commit 3b26e10
-with an empty HOME (run A), and each is the worst of the four corners, at the corner named. "Extracted" means
-that the bench held integrator1 and the OTA as Magic's capacitance-only extraction of the drawn cells; every
-other block in those benches is its schematic, with the top's estimated wires between blocks. The rows on
-blocks that are not drawn (bias, comparator) are schematic figures of the same run. The schematic column of
-the OTA and settling rows comes from `signoff sim signoff/ocadelta.toml ota settling --schematic` on the
-circuits of commit 0e99e1b (run B, at the benches' settings of that commit), with every cell's schematic and
-its estimated wire loads. The OTA's DC
-gain is the same in both views, since the extraction holds capacitance only; the extraction lowers the
-feedback factor and adds load, which slows settling by about 0.8 ns and lowers the crossover, so the
-differential phase margin rises by about 2 degrees (69.4 against 71.8 degrees at ff_cold).
-The model column gives what the model was given or gave at that corner (sndr bench of run A).
+Every extracted and model figure below comes from run E, one run of `.ci/run` on a clean clone of commit
+f72e83f with an empty HOME, and each is the worst of the four corners, at the corner named. The whole circuit
+runs in cascade mode for the rows on DOUT, and the SNDR row is the second-order loop's, with CASC low.
+"Extracted" means that the bench held integrator1 and the OTA as Magic's capacitance-only extraction of the
+drawn cells; every other block in those benches is its schematic, with the top's estimated wires between
+blocks. The rows on blocks that are not drawn (bias, comparator) are schematic figures of the same run. The
+schematic column of the OTA and settling rows comes from `signoff sim signoff/ocadelta.toml ota settling
+--schematic` on the circuits of commit 0e99e1b, before the cascade, and was not run again on the cascade's
+circuits. The model column gives what the model was given or gave at that corner (sndr bench of run E).
 
 .. list-table::
    :header-rows: 1
@@ -144,50 +141,50 @@ The model column gives what the model was given or gave at that corner (sndr ben
      - 3.0 V
    * - Bias start-up after the supply ramp
      - at most 10 us
-     - 0.27 us
+     - 0.28 us
      - not drawn
      -
      - ss_cold, 1 us ramp
-   * - OTA DC gain, both OTAs in both phases
+   * - OTA DC gain, three OTAs in both phases
      - at least 55 dB
+     - 59.2 dB (two OTAs)
      - 59.2 dB
-     - 59.2 dB
-     - OTA2 59.2 dB, leak 0.116 % a cycle
+     - OTA2 and OTA3 59.2 dB, leak 0.116 and 0.061 % a cycle
      - ss_cold
-   * - OTA phase margin, both OTAs in both phases
+   * - OTA phase margin, three OTAs in both phases
      - at least 60 deg
-     - 69.4 deg
-     - 71.8 deg
+     - 69.4 deg (two OTAs)
+     - 71.2 deg
      -
-     - ff_cold, OTA2 in phase 1
+     - ff_cold, OTA3 in phase 1
    * - CM loop phase margin
      - at least 60 deg
-     - 97.9 deg
-     - 92.3 deg
+     - 97.9 deg (two OTAs)
+     - 94.0 deg
      -
      - ss_cold
    * - Integrator1 settling to 0.1 %
      - at most 9 ns
-     - 6.80 ns
-     - 7.58 ns
-     - step error 0.10 %
-     - ss_hot, phase 2
+     - 6.80 ns (Cs2 0.25 pF)
+     - 7.40 ns
+     - step error 0.07 %
+     - ss_hot
    * - Comparator, 1 mV resolved
      - at most 3 ns
-     - 1.28 ns
+     - 1.40 ns
      - not drawn
      - offset 0, memory -0.5 mV
      - ss_hot
    * - Comparator offset, 3 sigma of 30 samples (reported)
      - none
-     - -22.5 / +23.8 mV
+     - -20.8 / +18.2 mV
      - not drawn
      -
      - tt
    * - Density error, whole circuit, at typical
      - at most 0.02
      -
-     - 0.0015
+     - 0.0025
      -
      - tt, -0.3 of full scale
    * - Density error, whole circuit, every corner
@@ -195,11 +192,11 @@ The model column gives what the model was given or gave at that corner (sndr ben
      -
      - 0.0025
      -
-     - ff_cold, -0.3 of full scale
+     - tt, -0.3 of full scale
    * - Power from VDD and the references
      - at most 10 mW at typical
      -
-     - 7.20 mW
+     - 9.44 mW in cascade mode, 8.25 mW in second-order mode
      -
      - tt, input 0
    * - Model against transistors, density
@@ -207,13 +204,13 @@ The model column gives what the model was given or gave at that corner (sndr ben
      -
      -
      - 0.0028
-     - ff_cold, -0.3 of full scale
-   * - Peak SNDR in 1 MHz, kT/C and OTA noise included
+     - tt, -0.3 of full scale
+   * - Peak SNDR in 1 MHz of the second-order loop, kT/C and OTA noise included
      - at least 56 dB
      -
      -
-     - 50.65 dB, not met
-     - ss_cold
+     - 50.56 dB, not met
+     - tt
    * - Decimator testbench, failed checks
      - 0
      - RTL: 0
@@ -246,19 +243,86 @@ The model column gives what the model was given or gave at that corner (sndr ben
      - fast corner
 
 The project adds rows of its own on the clock generator's timing (from the plan's timing table), on OTA1's
-output range and on the leak that the model is given. All are met in run A: the integration window is at
-least 9.324 ns (ss_hot, floor 9.2 ns), the non-overlap between phases 0.315 to 0.561 ns (0.3 to 0.6 ns), the
-early-to-late delay 0.221 to 0.385 ns (0.2 to 0.5 ns), OTA1's output range 0.940 V a side at ss_hot (at least
-0.9 V), OTA2's 1.139 V a side (reported), and integrator1's leak in the model 0.043 % a cycle at ss_cold (at
-most 0.0887 %, the leak of a 55 dB OTA). The whole circuit runs once a corner through the DC inputs 0, +0.3
-and -0.3 of full scale in turn, after one power-up, with 16 cycles of warm-up and 64 weighed cycles each, and
-its run log gives each input's figures on a line of its own. The worst input was -0.3 of full scale at tt and
-ff_cold and +0.3 at ss_cold (density error 0.0013, model against transistors 0.0019), and the two tied at
-ss_hot (0.0006).
+output range and on the leak that the model is given. In run E the integration window is at least 9.210 ns
+(ss_hot, stage 2's phase 2, floor 9.2 ns), the non-overlap between phases 0.301 to 0.552 ns (0.3 to 0.6 ns),
+each on both stages' lines in both modes, OTA1's output range 0.938 V a side at ss_hot (at least 0.9 V),
+OTA2's 1.147 V a side (reported), and integrator1's leak in the model 0.043 % a cycle at ss_cold (at most
+0.0887 %, the leak of a 55 dB OTA). The early-to-late delay is 0.1996 to 0.398 ns against 0.2 to 0.5 ns, so
+its floor is missed by 0.4 ps at ff_cold on stage 2's lines in second-order mode (0.2001 ns in cascade mode),
+and the row is on the pending list.
 
-**Power at each corner.** From VDD and the three references, over the weighed cycles of the zero input (run A):
-7.20 mW at tt, 6.77 mW at ss_hot, 5.49 mW at ss_cold and 8.16 mW at ff_cold. The specification's limit applies at typical.
-VDD alone draws 2.18, 2.25, 1.82 and 2.26 mA.
+**Cascade mode.** The whole circuit runs once a corner: one power-up in cascade mode, then the DC inputs 0,
++0.3 and -0.3 of full scale in turn with 16 cycles of warm-up and 64 weighed cycles each, then 80 cycles at
+-0.3 with CASC low (the second-order stretch) and 24 cycles with CASC high again. Stage 2's input
+u2 = c (4 v2 - y1) is sampled from v2 and Y where Cs3 takes v2, on the cycles of the bits. Run E:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Row
+     - Limit
+     - Worst
+     - At, and the other corners
+   * - Stage 2's density against (1 + mean u2)/2, each input
+     - at most 0.02
+     - 0.0028
+     - ss_cold, +0.3; 0.0025 tt, 0.0011 ss_hot, 0.0017 ff_cold
+   * - Model against transistors, stage 2's density
+     - at most 0.02
+     - 0.0559, not met
+     - tt, 0; 0.0246 ss_hot, 0.0407 ss_cold, 0.0455 ff_cold
+   * - DOUT's density error in the second-order stretch
+     - at most 0.02
+     - 0.0015
+     - ss_hot and ff_cold
+   * - DOUT's density change when CASC falls
+     - at most 0.02
+     - 0.0019
+     - tt
+   * - Cycles with DOUT2 high in the stretch, from its second bit
+     - 0
+     - 0
+     - every corner
+   * - IOTA3 and ICMP2 together in the stretch
+     - at most 1 uA
+     - 0.115 uA
+     - ss_hot
+   * - Cycles from CASC rising until DOUT2 has taken both values
+     - at most 8
+     - 6
+     - ss_hot; 5 tt and ff_cold, 2 ss_cold
+   * - Hold deck: cycles with DOUT2 high over 64, bias cut, +-5 mV forced at the latch, both orders
+     - 0
+     - 0
+     - every corner; the same inputs with RUN high give 31 to 32 highs
+   * - Cascade's peak SNDR on Y before decimation (model)
+     - at least 56 dB
+     - 63.75 dB
+     - ss_hot; 64.08 tt, 65.29 ss_cold, 64.16 ff_cold
+
+The model's stage-2 density follows the transistors' only as far as the first stage's limit cycle at a DC
+input allows. Over 64 cycles stage 2's density reads the mean of v2, which was -0.041 to +0.054 of the input
+u2 at the zero input over the corners, and the model falls into another limit cycle than the circuit while
+their DOUT densities agree within 0.0028. The row stays as written, on the pending list.
+
+**Power at each corner.** From VDD and the three references, over the weighed cycles of the zero input in
+cascade mode, and of -0.3 in the second-order stretch (run E):
+
+=========  ============  =================  ==========
+Corner     Cascade mode  Second-order mode  VDD alone
+=========  ============  =================  ==========
+tt         9.44 mW       8.25 mW            2.86 mA
+ss_hot     8.87 mW       7.62 mW            2.95 mA
+ss_cold    7.21 mW       6.28 mW            2.40 mA
+ff_cold    10.74 mW      9.52 mW            2.98 mA
+=========  ============  =================  ==========
+
+The specification's limit applies at typical. At tt in cascade mode the clock generator draws 1.03 mA,
+integrator1 0.77 mA, integrator2 and integrator3 0.27 mA each, the bias block 0.16 mA, comparators 1 and 2
+37 and 41 uA, the DAC logic of each stage 95 and 88 uA, dacbuffer 37 uA and the output flip-flops 25 and
+31 uA. In second-order mode integrator3 draws 3 uA, comparator 2 17 uA and stage 2's DAC logic 42 uA, all of
+it leakage and the clock loads. Every whole-circuit log prints this table for each input and mode.
 
 **Wake-up.** From the end of a 0.1 us supply ramp, with the references, VCM, the input and the trim pins
 ramped with VDD, the loop reaches its steady state when the 8-cycle running means of VCMI stay within 1 %, of
@@ -284,8 +348,9 @@ while the integrators first come into range, and it is back about 10 cycles late
 
 **Levels at the test.** Each whole-circuit run prints, for every input, its levels at the first weighed cycle
 beside their means over that input's last 16 cycles. At ss_hot, at the zero input that the run starts with,
-VCMI was 1.000 V against 1.000 V, v1's common mode 1.496 V against 1.493 V and the supply current 2.179 mA
-against 2.164 mA (run A).
+VCMI was 0.999 V against 1.000 V, v1's common mode 1.491 V against 1.493 V, v2's 1.507 V against 1.505 V
+and the supply current 2.800 mA against 2.849 mA in cascade mode (run E). OTA3's and comparator 2's bias
+currents were 4.14 and 12.42 uA there, and 0.029 and 0.086 uA in the second-order stretch.
 
 **Offset with mismatch.** `make offset-spread` runs the whole circuit at tt with a DC input of 0 on five fixed-seed mismatch samples, with
 integrator1 extracted. Its run on the circuits of commit 0e99e1b, recorded in doc/offset_spread.csv, gave
@@ -293,7 +358,7 @@ input-referred offsets of -1.4, +3.8, -4.8, +1.0 and -3.4 mV, from the density a
 errors of at most 0.0024. The comparator's own offset is the reported row above (3 sigma of 23.8 mV), which
 the loop divides by its gain ahead of the comparator.
 
-**Trim codes.** The procedure chose 0111 at tt, 1011 at both slow corners and 0011 at ff_cold (run A).
+**Trim codes.** The procedure chose 0111 at tt, 1011 at both slow corners and 0011 at ff_cold (run E).
 
 Model
 -----
@@ -308,18 +373,22 @@ always runs them again, and a record that can't be read or holds another trim co
 ============================  =====================================================================
 Parameter                     Block simulation
 ============================  =====================================================================
-a1, a2, b2                    each capacitor role's units from the netlist, measured by an AC run
+a1, a2, b2, kv, ky, k3        each capacitor role's units from the netlist, measured by an AC run
 leak and gain error           each OTA's DC gain in its integrating phase (OTA bench)
-settling error                each integrator's first step against ideal (range bench)
-clipping                      each OTA's output range, where its integrator's step falls to 90 %
-comparator offset, memory     a slow ramp up and down through the latch (threshold deck)
+settling error                integrator1's first step against ideal (range bench); integrator2's as
+                              a table over step size and sign, and integrator3's for one step, from
+                              the second settling deck (benches/settling2.sp)
+clipping                      each OTA's output range, where its integrator's step falls to 90 %;
+                              v3 at OTA2's range, as no deck measures OTA3's own yet
+comparator offset, memory     a slow ramp up and down through the latch (threshold deck), for both
+                              comparators, which are one cell on one current
 noise                         kT/C of each capacitor in both phases, and each OTA's output noise in
                               phase 2 from a .noise run of its integrator network
 ============================  =====================================================================
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the OTA's output noise is the
 continuous-time noise of the integrating phase, integrated from 100 Hz to 10 GHz, and it is added as a
-white sample a cycle from a seeded $dist_normal. The model was given, at each corner:
+white sample a cycle from a seeded $dist_normal. The model was given, at each corner (run E):
 
 .. list-table::
    :header-rows: 1
@@ -334,62 +403,112 @@ white sample a cycle from a seeded $dist_normal. The model was given, at each co
      - 0.500, 0.500, 0.562
      - 0.500, 0.500, 0.562
      - 0.500, 0.500, 0.562
-   * - OTA1 / OTA2 DC gain (dB)
-     - 63.0 / 61.5
-     - 62.5 / 62.0
-     - 61.3 / 59.2
-     - 62.5 / 61.1
-   * - leak a cycle, integrator1 / 2 (%)
-     - 0.035 / 0.089
-     - 0.037 / 0.084
-     - 0.043 / 0.116
-     - 0.037 / 0.093
-   * - step error, integrator1 / 2 (%)
-     - 0.052 / -0.095
-     - 0.098 / 1.369
-     - -0.135 / 0.352
-     - 0.063 / -0.765
-   * - clipping, v1 / v2 differential (V)
-     - 2.28 / 2.56
-     - 1.88 / 2.28
-     - 2.31 / 2.55
-     - 2.43 / 2.64
+   * - kv, ky, k3
+     - 0.2500, 0.0625, 0.2500
+     - 0.2500, 0.0625, 0.2500
+     - 0.2500, 0.0625, 0.2500
+     - 0.2500, 0.0626, 0.2500
+   * - OTA1 / OTA2 / OTA3 DC gain (dB)
+     - 63.0 / 61.5 / 61.5
+     - 62.5 / 62.0 / 62.0
+     - 61.3 / 59.2 / 59.2
+     - 62.5 / 61.1 / 61.1
+   * - leak a cycle, integrator1 / 2 / 3 (%)
+     - 0.035 / 0.089 / 0.047
+     - 0.037 / 0.084 / 0.045
+     - 0.043 / 0.116 / 0.061
+     - 0.037 / 0.093 / 0.050
+   * - step error, integrator1 / 3 (%)
+     - 0.020 / 0.040
+     - 0.069 / 0.332
+     - -0.137 / 0.138
+     - 0.068 / -0.059
+   * - integrator2 short of a 0.05 V step, rising / falling (mV)
+     - 0.08 / -0.04
+     - 0.52 / 0.30
+     - 0.18 / 0.21
+     - 0.07 / -0.37
+   * - integrator2 short of a 0.1 V step, rising / falling (mV)
+     - 0.08 / 0.06
+     - 0.89 / 0.87
+     - 0.40 / 0.35
+     - -0.18 / -0.22
+   * - integrator2 short of a 0.2 V step, rising / falling (mV)
+     - 0.82 / 0.82
+     - 2.87 / 2.73
+     - 1.19 / 0.99
+     - 0.23 / 0.28
+   * - integrator2 short of a 0.3 V step, rising / falling (mV)
+     - 0.76 / 0.77
+     - 3.42 / 3.45
+     - 1.46 / 1.47
+     - 0.19 / 0.17
+   * - integrator2 short of a 0.4 V step, rising / falling (mV)
+     - 1.06 / 1.04
+     - 4.37 / 4.41
+     - 2.43 / 2.56
+     - 0.29 / 0.27
+   * - integrator2 short of a 0.5 V step, rising / falling (mV)
+     - 1.72 / 1.78
+     - 6.05 / 6.20
+     - 4.66 / 4.71
+     - 0.44 / 0.44
+   * - clipping, v1 / v2 / v3 differential (V)
+     - 2.28 / 2.56 / 2.56
+     - 1.88 / 2.29 / 2.29
+     - 2.32 / 2.55 / 2.55
+     - 2.43 / 2.63 / 2.63
    * - comparator offset / memory (mV)
      - 0 / -0.7
      - 0 / -0.5
-     - 0 / -0.3
+     - 0 / -0.5
      - 0 / -0.9
-   * - noise a sample, at integrator1's input / integrator2's (uV rms)
-     - 864 / 442
-     - 1150 / 598
-     - 730 / 373
-     - 783 / 400
-   * - of which kT/C of Cs1 (uV rms)
-     - 257
-     - 282
-     - 216
-     - 238
+   * - noise a sample, integrator1 / 2 / 3 (uV rms)
+     - 869 / 546 / 409
+     - 1155 / 768 / 519
+     - 734 / 461 / 346
+     - 787 / 497 / 369
+   * - trim code
+     - 7
+     - 11
+     - 11
+     - 3
 
-A negative step error is a step slightly larger than ideal. A negative memory means that the comparator
-favours the decision that it did not take last; the threshold deck has no mismatch, so the offset is zero.
-The bias currents and common modes at the test are printed beside these (OTA1's bias input 10.0 uA at tt,
-v1's common mode 1.504 V).
+A negative step error is a step slightly larger than ideal. Integrator2's figures are what its phase 2
+leaves unsettled when Cs3 samples v2, each step starting from the level that the loop leaves there; a
+negative one is a step that overshot. They grow faster than the step from 0.2 V a side at ss_hot, where
+OTA2 slews, and reach the cascade's output without cancellation (design review, R19). The two smallest steps
+run while VCMI is still 1 to 3 % under its final value, which moved them by up to 0.08 mV in a longer run. A
+negative memory means that the comparator favours the decision that it did not take last; the threshold deck
+has no mismatch, so the offset is zero. The bias currents and common modes at the test are printed beside
+these.
 
-With these, the model's peak SNDR was:
+With these, the model's peak SNDR was (sndr bench of run E, 150.9 kHz, seed 1):
 
 ======================================  ========  ========  ========  ========
 Figure                                  tt        ss_hot    ss_cold   ff_cold
 ======================================  ========  ========  ========  ========
-peak SNDR, 150.9 kHz, seed 1 (dB)       51.12     50.87     50.65     51.06
-level at the peak (dBFS)                -3.0      -4.0      -3.0      -2.5
-in-band noise at the peak (dBFS)        -54.13    -54.88    -53.66    -53.56
-the same, noise sources off (dBFS)      -53.31    -54.04    -53.46    -53.51
-peak with ideal parts (dB)              50.51     50.50     50.50     50.61
-mean peak, 3 tones and 4 seeds (dB)     50.73     50.43     50.59     50.80
+second-order mode, CASC low, DOUT
+peak SNDR (dB)                          50.56     50.93     50.66     50.66
+level at the peak (dBFS)                -2.5      -3.0      -3.5      -3.5
+in-band noise at the peak (dBFS)        -53.07    -53.94    -54.17    -54.16
+the same, noise sources off (dBFS)      -53.64    -53.31    -53.30    -53.61
+peak with ideal parts (dB)              50.60     50.56     50.56     50.61
+mean peak, 3 tones and 4 seeds (dB)     50.78     50.77     50.62     50.64
+cascade mode, Y before decimation
+peak SNDR (dB)                          64.08     63.75     65.29     64.16
+level at the peak (dBFS)                -2.0      -2.0      -2.0      -2.0
+in-band noise at the peak (dBFS)        -66.09    -65.76    -67.30    -66.17
+the same, noise sources off (dBFS)      -67.78    -67.20    -67.41    -67.42
+peak with ideal parts (dB)              65.86     65.68     65.86     66.07
+v3 at the peak, differential (V)        0.63      0.48      0.49      0.51
 ======================================  ========  ========  ========  ========
 
-The circuit's imperfections and its noise move the peak by well under a dB, in either direction, and the
-loop itself sets the figure. The SNDR record gives the analysis and the three attempts.
+In second-order mode the circuit's imperfections and its noise move the peak by well under a dB, and the
+loop itself sets the figure; the SNDR record gives the analysis and the three attempts. In cascade mode the
+noise sources add 0.1 to 1.7 dB of in-band noise, and the peak lies 0.6 to 1.9 dB under the ideal cascade
+with the same ratios, least at ss_cold and most at ss_hot, where integrator2 leaves the most unsettled. No
+run here splits that loss between integrator2's settling, the leaks and the clipping.
 
 Curves
 ------
@@ -655,13 +774,21 @@ itself settled, clocked and resolved there. The cause and the mend are in the re
 What is not met
 ---------------
 
-The peak SNDR row is not met. The model peaks at 50.65 dB at ss_cold and 51.12 dB at tt (run A), against
-the specification's 56 dB. The analysis in the SNDR record shows that the loop that the specification describes
-(second order, 1 bit, OSR 24, no feedforward and no resonator) peaks at 50.2 to 50.6 dB with ideal parts at
-every DAC ratio from 2 to 2.5. Three recorded attempts on the DAC ratio and the scaling of integrator2 moved
-the peak by less than a dB. The row stays on the pending list as out of reach by analysis and three
-attempts. An OSR near 32, or the cascaded third stage that the specification foresees, is needed to reach it.
+The peak SNDR row is not met. The second-order loop, with CASC low, peaks at 50.56 dB at tt and 50.66 to
+50.93 dB at the other corners (run E), against the specification's 56 dB. The analysis in the SNDR record
+shows that the loop that the specification describes (second order, 1 bit, OSR 24, no feedforward and no
+resonator) peaks at 50.2 to 50.6 dB with ideal parts at every DAC ratio from 2 to 2.5. Three recorded
+attempts on the DAC ratio and the scaling of integrator2 moved the peak by less than a dB. The row stays on
+the pending list as out of reach by analysis and three attempts. The cascade reaches 63.75 dB or more on the
+model at every corner, but only once the decimator cancels the first stage's error, which it does not do yet.
+
+Two of the cascade's project rows are not met and are on the pending list: the model's stage-2 density
+against the transistors' (0.0559 at tt, limit 0.02, Performance above), and the early-to-late delay of stage
+2's lines at ff_cold in second-order mode (0.1996 ns, floor 0.2 ns). The decimator still takes DOUT alone, and
+no deck measures OTA3's own output range (the model clips v3 at OTA2's), both on the pending list as not built.
 
 Not run: mismatch on the extraction beyond the five offset samples, RC extraction (the extraction is
 capacitance only), a layout of any block other than integrator1, and a periodic noise analysis (the noise
-figures are estimates from .noise, as said above).
+figures are estimates from .noise, as said above). The crossed corners, the offset spread, the wake-up over
+the input range, the trim spread and the whole circuit's settings check were run on circuits before the
+cascade (their commits are named with them) and were not run again on the cascade's circuits.

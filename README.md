@@ -52,90 +52,108 @@ decimator of this commit still takes DOUT alone; its cascade form is the next pi
 
 ## Results
 
-[The datasheet](doc/datasheet.rst) has every row of the specification with its limit and its figure per
-view (schematic, extracted, model), the model's parameters at each corner, the power at each corner, the
-wake-up time over the input range, the offset with mismatch, the decimator's figures, the simulator settings
-and the main curves. Its figures come from one run of `.ci/run` on a clean clone of commit 3b26e10, with a
-copy of the shared folder beside it and an empty HOME, on eight cores (run A, 1855 s of wall time and 161.3
-CPU-minutes). Run B, on commit 3dbfc45 after the work on CI's cost, gave the same verdicts and the same worst
-figures to the digits of the table below.
-`signoff run signoff/integrator1.toml` ended SIGNOFF PASS and `signoff run signoff/ocadelta.toml` SIGNOFF
-OPEN: every row is met except the peak SNDR, which is on the pending list, and all five planted faults were
-caught, the OTA cascode bias slip both on the OTA's gain and on the leak that the model is given. The
-148 pytest tests of run A passed, and the 158 of run B.
+[The datasheet](doc/datasheet.rst) has every row of the specification with its limit and its figure, the
+cascade's own rows, the model's parameters and SNDR at each corner in both modes, the power at each corner in
+both modes with each block's current, the decimator's figures, the simulator settings and the main curves.
+Its cascade figures come from run E, one run of `.ci/run` on a clean clone of commit f72e83f with a copy of
+the shared folder beside it and an empty HOME, on eight cores. Run D, on commit b969972 with the same
+circuits and benches, gave the same figures; its planted faults could not be judged, because two fault
+builds stopped on a file of the kit's PCell library that Python could not open at that moment, and the same
+build ran cleanly on its own afterwards. The whole circuit runs in cascade mode for the rows on DOUT, and the
+SNDR row of the specification is taken on the second-order loop with CASC low.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
 | Bias after trim | at most 5 % | 1.90 % | ss_hot corner, 27 C, 3.6 V | schematic |
 | Bias after trim, 20 mismatch samples | at most 5 % | 2.75 % | tt, sample 16 | schematic |
-| Bias start-up | at most 10 us | 0.27 us | ss_cold, 1 us ramp | schematic |
-| OTA DC gain | at least 55 dB | 59.2 dB | ss_cold (OTA2) | extracted OTA |
-| OTA phase margin, both OTAs in both phases | at least 60 deg | 71.8 deg | ff_cold (OTA2, phase 1) | extracted OTA |
-| CM loop phase margin | at least 60 deg | 92.3 deg | ss_cold | extracted OTA |
-| First integrator settling to 0.1 % | at most 9 ns | 7.58 ns | ss_hot, phase 2 | extracted integrator1 |
-| Comparator, 1 mV resolved | at most 3 ns | 1.28 ns | ss_hot | schematic |
-| Density error, whole circuit, at typical | at most 0.02 | 0.0015 | tt, -0.3 | extracted integrator1 |
-| Density error, whole circuit | at most 0.02 | 0.0025 | ff_cold, -0.3 | extracted integrator1 |
-| Power | at most 10 mW | 7.20 mW | tt, 0 input | extracted integrator1 |
-| Model against transistors, density | at most 0.02 | 0.0028 | ff_cold, -0.3 | model and extracted integrator1 |
-| Peak SNDR in the 1 MHz band | at least 56 dB | 50.65 dB, not met | ss_cold | model |
+| Bias start-up | at most 10 us | 0.28 us | ss_cold, 1 us ramp | schematic |
+| OTA DC gain, six states | at least 55 dB | 59.2 dB | ss_cold (OTA2 and OTA3) | extracted OTA |
+| OTA phase margin, six states | at least 60 deg | 71.2 deg | ff_cold (OTA3, phase 1) | extracted OTA |
+| CM loop phase margin, six states | at least 60 deg | 94.0 deg | ss_cold | extracted OTA |
+| First integrator settling to 0.1 % | at most 9 ns | 7.40 ns | ss_hot | extracted integrator1 |
+| Comparator, 1 mV resolved | at most 3 ns | 1.40 ns | ss_hot | schematic |
+| Density error, whole circuit, at typical | at most 0.02 | 0.0025 | tt, -0.3 | extracted integrator1 |
+| Density error, whole circuit | at most 0.02 | 0.0025 | tt, -0.3 | extracted integrator1 |
+| Power, cascade mode | at most 10 mW | 9.44 mW | tt, 0 input (8.25 mW in second-order mode) | extracted integrator1 |
+| Model against transistors, DOUT's density | at most 0.02 | 0.0028 | tt, -0.3 | model and extracted integrator1 |
+| Peak SNDR in the 1 MHz band, second-order loop | at least 56 dB | 50.56 dB, not met | tt | model |
 | Decimator testbench and reset test | 0 failures, 0 unknowns | 0, 0 | | RTL in Icarus |
 | Decimator route, setup and hold | 0 violations, slack at least 0 | 0, 8.36 ns, 0.105 ns | slow, fast | routed by the stock flow |
+
+The cascade's own rows (project rows in signoff/ocadelta.toml), from the same run:
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| Cascade's peak SNDR in the 1 MHz band, on Y before decimation | at least 56 dB | 63.75 dB at -2 dBFS | ss_hot (model) |
+| Stage 2's density against the mean of its sampled input | at most 0.02 | 0.0028 | ss_cold |
+| Model against transistors, stage 2's density | at most 0.02 | 0.0559, not met | tt, 0 input |
+| DOUT's density in the second-order stretch | at most 0.02 | 0.0015 | ss_hot |
+| DOUT's density change when CASC falls | at most 0.02 | 0.0019 | tt |
+| DOUT2 high in the second-order stretch | 0 cycles | 0 | every corner |
+| IOTA3 and ICMP2 in second-order mode | at most 1 uA | 0.115 uA | ss_hot |
+| Stage 2 converting after CASC rises | at most 8 cycles | 6 cycles | ss_hot |
+| DOUT2 held over 64 cycles, bias cut, +-5 mV forced | 0 cycles high | 0 | every corner |
+| Clock rows on both stages' lines in both modes | as the clock rows | window 9.21 ns, non-overlap 0.301 ns, early-to-late 0.1996 ns, not met | ss_hot, ff_cold |
+
+The second-order loop's SNDR is out of reach for the loop that the specification describes, by analysis and
+three recorded attempts ([the SNDR record](doc/sndr.rst)), and the row stays on the pending list with its
+figure; the limit is not eased. The cascade clears 56 dB on the model at every corner (63.75 to 65.29 dB),
+but its cancellation is not in the decimator yet, so the chip's words still carry the second-order figure.
+Two of the cascade's rows are not met and are on the pending list: the model's stage-2 density against the
+transistors' (the first stage's limit cycle at a DC input sets stage 2's density, and the model and the
+circuit settle into different ones), and stage 2's early-to-late delay at ff_cold, 0.4 ps under its floor.
 
 The table that `signoff run` prints says "met on the schematic" for every row, because each bench holds some
 cells that are still schematics (its notes name them). The Source column here and the datasheet say which
 view each row's block is in.
 
-The whole circuit runs once a corner: one power-up, then the DC inputs 0, +0.3 and -0.3 of full scale in
-turn, each with 16 cycles of warm-up and 64 weighed cycles, and the model runs the same sequence from rest.
-Each run's log gives every input's figures on a line of its own. In run A the worst input was -0.3 of full
-scale at tt and ff_cold and +0.3 at ss_cold, and +0.3 and -0.3 tied at ss_hot.
-
-The SNDR row is out of reach for the loop that the specification describes. With ideal parts it peaks at
-50.2 to 50.6 dB for every DAC ratio from 2 to 2.5, and three recorded attempts on the DAC ratio and on the
-scaling of integrator2 moved the model's peak by less than a dB. [The SNDR record](doc/sndr.rst) gives the
-analysis and the attempts, and the row stays on the pending list with its figure. The limit is not eased.
+The whole circuit runs once a corner: one power-up in cascade mode, then the DC inputs 0, +0.3 and -0.3 of
+full scale in turn, each with 16 cycles of warm-up and 64 weighed cycles, then 80 cycles at -0.3 with CASC
+low and 24 cycles with CASC high again, and the model runs the same sequence from rest. Each run's log gives
+every input's figures on a line of its own, and each block's supply current in both modes.
 
 ## CI and its cost
 
 `.ci/run` installs what the project uses and runs `make test`. It must finish within 200 CPU-minutes (user
-plus system), because a machine here may have only two cores and CI stops after two hours. The specified loop
-is held to 150, which leaves room for the cascade's second stage. Run B, on a clean clone of commit 3dbfc45
-with a copy of the shared folder beside it and an empty HOME, on eight cores, took 1160 s (19 min 20 s) and
-100.7 CPU-minutes (5964 s user, 80 s system, from `time`). Its verdicts and worst figures were those of run
-A, to the digits of the table above. Run A (commit 3b26e10) took 1855 s and 161.3 CPU-minutes, and the run
-before it 151.5, because every bench took 7 to 20 % longer in run A on the same machine. The figure moves by
-that much between runs, so the margin under 150 is kept wide. Before this work the same CI took 79 minutes
-and 498 CPU-minutes.
+plus system), because a machine here may have only two cores and CI stops after two hours. Run D, the first
+with the cascade, on a clean clone of commit b969972 with a copy of the shared folder beside it and an empty
+HOME, on eight cores, took 1174 s (19 min 34 s) and 134.0 CPU-minutes (7979 s user, 61 s system, from
+`time`); its two fault builds stopped on a file of the kit's PCell library that Python could not open at that
+moment. Run E, on a clean clone of commit f72e83f (which adds only a pending row and documents), the same
+way, took 1437 s (23 min 57 s) and 134.2 CPU-minutes (7996 s user, 58 s system): 177 pytest tests passed,
+signoff/integrator1.toml ended SIGNOFF PASS, signoff/ocadelta.toml SIGNOFF OPEN with 32 of 35 rows met and
+the three others on the pending list, the lock passed and all four planted faults were caught. Its rows gave
+the same figures as run D's.
 
-Run C, the last one, on a clean clone of commit 4e4bb88 with an empty HOME and no shared folder beside it,
-took 1209 s (20 min 9 s) and 108.2 CPU-minutes (6409 s user, 80 s system). It passed with the same verdicts
-and the same row table as run B, except that sign-off's lock check had no shared folder to compare and said
-so (N/A); run B compared the lock and passed it.
+Before the cascade, run B (commit 3dbfc45) took 1160 s and 100.7 CPU-minutes, and run C (commit 4e4bb88)
+1209 s and 108.2. The cascade adds about 45 % to the whole circuit's transistors and 104 cycles to each
+whole-circuit run, two block decks (integrator2's settling table and the hold deck) and the cascade's sweep
+of the SNDR bench.
 
 Three changes brought run B under the aim. The whole-circuit and SNDR benches of a corner share one run of
 the model's block decks within a sign-off run (Model in the datasheet). The clocks bench measures its ten
 cycles from 0.53 us and stops at 0.8 us, and the settling bench runs its warm-up at a 0.5 ns step limit and
 holds the steps at or under 0.1 ns only from 2 ns ahead of the test (Simulation settings in the datasheet).
 
-The wall time of each part's runs in run B, summed from the times of the files in their run folders (each run
-is one ngspice thread, so this is close to its CPU time, and the flow runs on two), beside the plan's budget:
+The wall time of each part's runs in run D, summed from the times of the files in their run folders (each run
+is one ngspice thread, so this is close to its CPU time, and the flow runs on two), beside run B's and the
+plan's budget:
 
-| Part | Runs | Minutes in run B | Budget |
-|---|---|---|---|
-| Whole circuit, three inputs a run, with trim and model | 4 | 31.3 | 100 with the cascade |
-| Model's block decks, shared by the whole-circuit and SNDR benches | 4 | 11.4 | inside the two lines around it |
-| SNDR, 117 model runs a corner | 4 | 4.0 | 20 |
-| Clock rows | 4 | 8.6 | 8 |
-| Settling | 4 | 7.9 | 16 |
-| Logic and flow | 2 | 7.8 | 13 |
-| Comparator offset, 30 samples | 30 | 7.1 | 15 |
-| Trim, OTA, comparator, start-up, range | 49 | 10.9 | 15 |
-| Planted faults (wall time of the fault check) | 4 | 4.5 | 13 |
-| pytest, layout, extraction, integrator1's DRC, LVS and row | | about 1 | |
+| Part | Runs | Minutes in run D | Run B | Budget |
+|---|---|---|---|---|
+| Whole circuit, three inputs and both modes a run, with trim and model | 4 | 62.3 | 31.3 | 100 |
+| Model's block decks, shared by the whole-circuit and SNDR benches | 4 | 17.5 | 11.4 | inside the lines around it |
+| SNDR, both modes (its run folders, waits for the shared decks included) | 4 | 26.5 | 4.0 | 20 |
+| Clock rows, both stages and both modes | 4 | 13.4 | 8.6 | 8 |
+| Settling | 4 | 7.2 | 7.9 | 16 |
+| Logic and flow | 2 | 6.0 | 7.8 | 13 |
+| Comparator offset, 30 samples | 30 | 6.4 | 7.1 | 15 |
+| Trim, OTA, comparator, start-up, range | 49 | 9.1 | 10.9 | 15 |
+| Comparator 2 hold | 4 | 5.5 | | inside the line above |
 
 Each whole-circuit run's minutes are those of its circuit, beside which its model ran, or waited while the
-SNDR bench of its corner ran the block decks. The SNDR line counts only the model runs, after the decks.
+SNDR bench of its corner ran the block decks. The clock rows and the SNDR bench are over the plan's lines and
+the whole is well under 200.
 
 ## Layout
 
@@ -191,7 +209,7 @@ Two commands do all the set-up on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make modulator` | runs the whole modulator at typical from power-up through the DC inputs 0, +0.3 and -0.3 of full scale in turn (`VIN="-0.8"` for others), with integrator1 extracted, and beside it the block decks and the model at the same corner and inputs; it says what it runs first, then prints nothing until the end, when it gives each input's density from both, the power and the model's parameters (about 14 minutes for the three inputs, with the trim and the block decks, on two cores: the tt run of run A took 13.5 minutes while the rest of CI shared the machine) |
+| `make modulator` | runs the whole modulator at typical from power-up in cascade mode through the DC inputs 0, +0.3 and -0.3 of full scale in turn (`VIN="-0.8"` for others), then the second-order stretch and the return to cascade mode, with integrator1 extracted, and beside it the block decks and the model at the same corner and sequence; it says what it runs first, then prints nothing until the end, when it gives each input's density from both, stage 2's figures, the power and each block's current in both modes and the model's parameters (the tt run of run D took about 16 minutes of circuit while the rest of CI shared the machine) |
 | `make test` | builds the layout and its extraction, runs the pytest suite and `signoff run` on every configuration in signoff/ |
 
 The other targets:
