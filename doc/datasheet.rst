@@ -790,5 +790,6 @@ no deck measures OTA3's own output range (the model clips v3 at OTA2's), both on
 Not run: mismatch on the extraction beyond the five offset samples, RC extraction (the extraction is
 capacitance only), a layout of any block other than integrator1, and a periodic noise analysis (the noise
 figures are estimates from .noise, as said above). The crossed corners, the offset spread, the wake-up over
-the input range, the trim spread and the whole circuit's settings check were run on circuits before the
+the input range, the trim spread, and the settings check of the whole circuit and of the clocks bench
+(whose two-mode deck was checked against gear at ss_hot and ff_cold only) were run on circuits before the
 cascade (their commits are named with them) and were not run again on the cascade's circuits.
